@@ -1,0 +1,31 @@
+SIGNOFF_CONFIG := signoff/robsig.toml
+PYTHON ?= python3
+
+.PHONY: all typical test signoff tables cpu clean
+
+all: dwa
+
+include mk/dwa.mk
+
+# MAIN RUN
+typical: dwa
+	signoff sim $(SIGNOFF_CONFIG) dc --corner tt
+
+test: dwa
+	$(PYTHON) -m pytest -q tests
+
+signoff: dwa
+	signoff run $(SIGNOFF_CONFIG)
+	cat signoff/pending
+
+tables:
+	$(PYTHON) tables/sweep.py
+
+# CPU TIME OF THE WHOLE RUNS
+cpu: dwa
+	signoff sim $(SIGNOFF_CONFIG) dc --corner tt > build/cpu_dc.log
+	signoff sim $(SIGNOFF_CONFIG) startup --corner tt > build/cpu_startup.log
+	$(PYTHON) -m measure.cpu build/signoff/robsig.sim.dc/spec/dc/tt/run.log build/signoff/robsig.sim.startup/spec/startup/tt/run.log
+
+clean:
+	rm -rf build

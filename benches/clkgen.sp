@@ -1,0 +1,68 @@
+Clock generator phases into estimated switch loads
+
+* SUPPLY AND CLOCK
+Vdd vdd 0 {vdd}
+Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 77.925n 156.25n)
+Rclk clk_src clk 50
+
+* BIAS
+Ibias ib 0 10u
+Rbias ib 0 1meg
+
+XDUT clk ib ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 clkgen
+
+* SWITCH GATE LOADS
+Cph1 ph1 0 0.3p
+Cph1b ph1b 0 0.3p
+Cph1d ph1d 0 0.3p
+Cph1db ph1db 0 0.3p
+Cph2 ph2 0 0.3p
+Cph2b ph2b 0 0.3p
+Cph2d ph2d 0 0.1p
+Cph2db ph2db 0 0.1p
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(ph1) v(ph1b) v(ph1d) v(ph1db) v(ph2) v(ph2b) v(ph2d) v(ph2db) i(Vdd)
+tran 10p 500n
+let half = v(vdd)[0] / 2
+let low = v(vdd)[0] * 0.1
+let high = v(vdd)[0] * 0.9
+
+* third cycle, starting at 312.5 ns
+meas tran t_ph1_fall when v(ph1)=$&half fall=1 td=312n
+meas tran t_ph1d_fall when v(ph1d)=$&half fall=1 td=312n
+meas tran t_ph2_rise when v(ph2)=$&half rise=1 td=312n
+meas tran t_ph2_fall when v(ph2)=$&half fall=1 td=395n
+meas tran t_ph2d_fall when v(ph2d)=$&half fall=1 td=395n
+meas tran t_ph1_rise when v(ph1)=$&half rise=1 td=400n
+
+* EDGES INTO THE LOADS
+meas tran ph1_rise_a when v(ph1)=$&low rise=1 td=400n
+meas tran ph1_rise_b when v(ph1)=$&high rise=1 td=400n
+meas tran ph2_fall_a when v(ph2)=$&high fall=1 td=312n
+meas tran ph2_fall_b when v(ph2)=$&low fall=1 td=312n
+meas tran ph1d_fall_a when v(ph1d)=$&high fall=1 td=312n
+meas tran ph1d_fall_b when v(ph1d)=$&low fall=1 td=312n
+meas tran ph2d_rise_a when v(ph2d)=$&low rise=1 td=312n
+meas tran ph2d_rise_b when v(ph2d)=$&high rise=1 td=312n
+
+meas tran idd avg i(Vdd) from=312.5n to=468.75n
+
+let gap = (t_ph2_rise - t_ph1d_fall) * 1e9
+let ph2_width = (t_ph2_fall - t_ph2_rise) * 1e9
+let ph2d_to_ph1 = (t_ph1_rise - t_ph2d_fall) * 1e9
+let ph1_to_ph1d = (t_ph1d_fall - t_ph1_fall) * 1e9
+let edge_worst = max(vecmax(ph1_rise_b - ph1_rise_a), vecmax(ph2_fall_b - ph2_fall_a))
+let edge_worst = max(edge_worst, vecmax(ph1d_fall_b - ph1d_fall_a))
+let edge_worst = max(edge_worst, vecmax(ph2d_rise_b - ph2d_rise_a)) * 1e9
+let current = -idd * 1e6
+echo "gap_ns = $&gap"
+echo "ph2_width_ns = $&ph2_width"
+echo "ph2d_to_ph1_ns = $&ph2d_to_ph1"
+echo "ph1_to_ph1d_ns = $&ph1_to_ph1d"
+echo "edge_max_ns = $&edge_worst"
+echo "idd_ua = $&current"
+.endc
+
+.end

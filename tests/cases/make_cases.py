@@ -1,0 +1,126 @@
+"""Writes the synthetic records in this folder: python3 tests/cases/make_cases.py."""
+
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+PERIOD = 156.25e-9
+VDD = 1.8
+
+
+def code_pattern(cycle):
+    return 5 if cycle % 4 else 6
+
+
+def other_pattern(cycle):
+    return 1
+
+
+def levels(count):
+    return [VDD if unit < count else 0.0 for unit in range(8)]
+
+
+def dc_record(cycles):
+    """ph2 high in the second half of each cycle; d holds the cycle's code in ph2 and another code in ph1."""
+    rows = []
+    step = PERIOD / 8
+    for cycle in range(cycles):
+        for k in range(8):
+            time = cycle * PERIOD + k * step
+            ph2 = VDD if 4 < k < 8 else 0.0
+            code = code_pattern(cycle) if k >= 4 else other_pattern(cycle)
+            power = 1e-3 if k % 2 == 0 else 3e-3
+            rows.append([time, ph2] + levels(code) + [VDD, power])
+    return rows
+
+
+def text(rows):
+    header = ["time", "ph2"] + [f"d{unit}" for unit in range(8)] + ["vdd", "ptot"]
+    return [" ".join(header)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+
+
+def write(name, lines):
+    with open(os.path.join(HERE, name), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def array_record(extra):
+    """Currents at 1 MHz for 100 fF units; extra maps (side, unit) to added (to_sump, to_sumn) in fF."""
+    omega = 2 * 3.141592653589793 * 1e6
+    lines = ["side unit frequency i_sump i_sumn"]
+    for side in ("p", "n"):
+        for unit in range(8):
+            to_p, to_n = (100.0, 0.0) if side == "p" else (0.0, 100.0)
+            add_p, add_n = extra.get((side, unit), (0.0, 0.0))
+            lines.append(f"{side} {unit} 1e6 {omega * (to_p + add_p) * 1e-15:.9e} {omega * (to_n + add_n) * 1e-15:.9e}")
+    return lines
+
+
+def settle_record(step, tau, width):
+    """ph2 rises at 100 ns and stays high for width; v1 follows an exponential from zero."""
+    import math
+    rows = ["time ph2 v1p v1n vdd"]
+    rise = 100e-9
+    steps = 4000
+    stop = rise + width + 50e-9
+    for k in range(steps + 1):
+        time = stop * k / steps
+        high = rise <= time <= rise + width
+        output = step * (1 - math.exp(-(time - rise) / tau)) if time >= rise else 0.0
+        rows.append(f"{time:.9e} {VDD if high else 0.0:.6e} {VDD / 2 + output / 2:.9e} {VDD / 2 - output / 2:.9e} {VDD:.6e}")
+    return rows
+
+
+def startup_record(cycles, code_from, cm_from):
+    """Codes far off until code_from, common mode 50 mV off until cm_from, settled after."""
+    header = ["time", "ph2", "vcm", "vdd"] + [f"d{unit}" for unit in range(8)]
+    header += ["v1p", "v1n", "v2p", "v2n"]
+    rows = [" ".join(header)]
+    step = PERIOD / 8
+    for cycle in range(cycles):
+        code = 8 if cycle < code_from else (4 if cycle % 2 else 5)
+        offset = 0.05 if cycle < cm_from else 0.005
+        for k in range(8):
+            time = cycle * PERIOD + k * step
+            ph2 = VDD if 4 < k < 8 else 0.0
+            values = [time, ph2, VDD / 2, VDD] + levels(code)
+            values += [VDD / 2 + offset + 0.1, VDD / 2 + offset - 0.1, VDD / 2 - offset, VDD / 2 - offset]
+            rows.append(" ".join(f"{value:.6e}" for value in values))
+    return rows
+
+
+if __name__ == "__main__":
+    full = text(dc_record(150))
+    write("dc_full.dat", full)
+    write("dc_short.dat", text(dc_record(100)))
+
+    # one value with a letter in place of its exponent mark
+    garbled = list(full)
+    garbled[500] = garbled[500].replace("e-", "x-", 1)
+    write("dc_garbled.dat", garbled)
+
+    # record cut off inside its last row
+    cut = full[:700]
+    cut[-1] = " ".join(cut[-1].split()[:5])
+    write("dc_cut_row.dat", cut)
+
+    # a P unit with 0.4 fF to the opposite summing node
+    write("array_coupled.dat", array_record({("p", 3): (0.0, 0.4)}))
+
+    # one unit high and one low, in both orders
+    write("array_high_first.dat", array_record({("p", 1): (0.3, 0.0), ("n", 6): (0.0, -0.5)}))
+    write("array_low_first.dat", array_record({("p", 1): (-0.5, 0.0), ("n", 6): (0.0, 0.3)}))
+
+    # one unit left out
+    write("array_missing_unit.dat", array_record({})[:-1])
+
+    # header without the frequency column
+    write("array_bad_header.dat", ["side unit i_sump i_sumn", "p 0 1 2"])
+
+    # settling: 0.5 V step with a 7 ns time constant, rising and falling, then a short last pulse
+    write("settle_rise.dat", settle_record(0.5, 7e-9, 1e-6))
+    write("settle_fall.dat", settle_record(-0.5, 7e-9, 1e-6))
+    write("settle_short.dat", settle_record(0.5, 7e-9, 100e-9))
+
+    # start-up: code and common mode settle at known cycles
+    write("startup_settles.dat", startup_record(48, code_from=10, cm_from=14))
+    write("startup_never.dat", startup_record(48, code_from=10, cm_from=60))
