@@ -113,25 +113,39 @@ Lcm_g cm2_g cmfb_g 1e9
 
 .control
 set num_threads=1
-save vcm outp_i oap_i outp_s oap_s vprp_i#branch vprp_s#branch outp_g outn_g inp_g inn_g outp_s outn_s outp_i outn_i cmfb_i ref_i vdda#branch vddb#branch vddc#branch
+save outp_i oap_i outp_s oap_s vprp_i#branch vprp_s#branch outp_i outn_i outp_g outn_g inp_g inn_g vcm vdda#branch vddb#branch vddc#branch
 
 * OPERATING POINT
+set previous = "$curplot"
 op
+strcmp same "$curplot" "$previous"
+if $same = 0
+  echo "ERROR: operating point failed"
+  quit 1
+end
 let i_ota_ua = -vdda#branch*1e6
 let i_bias_ua = -vddb#branch*1e6
 let i_cmfb_ua = -vddc#branch*1e6
-let cm_error_mv = ((v(outp_i)+v(outn_i))/2 - v(vcm))*1000
+let cm_offset_mv = ((v(outp_i)+v(outn_i))/2 - v(vcm))*1000
 echo "i_ota_ua = $&i_ota_ua"
 echo "i_bias_ua = $&i_bias_ua"
 echo "i_cmfb_ua = $&i_cmfb_ua"
-echo "cm_offset_mv = $&cm_error_mv"
+echo "cm_offset_mv = $&cm_offset_mv"
 
 * DIFFERENTIAL LOOP
+* Middlebrook: voltage injection, then current injection, in both phases at once
 alter @vprp_i[acmag] = 1
 alter @vprn_i[acmag] = 1
 alter @vprp_s[acmag] = 1
 alter @vprn_s[acmag] = 1
+set previous = "$curplot"
 ac dec 40 1k 10g
+strcmp same "$curplot" "$previous"
+if $same = 0
+  echo "ERROR: differential voltage injection failed"
+  quit 1
+end
+set dm_voltage = "$curplot"
 let tv_i = -v(oap_i)/v(outp_i)
 let tv_s = -v(oap_s)/v(outp_s)
 alter @vprp_i[acmag] = 0
@@ -142,11 +156,18 @@ alter @iprp_i[acmag] = 1
 alter @iprn_i[acmag] = 1
 alter @iprp_s[acmag] = 1
 alter @iprn_s[acmag] = 1
+set previous = "$curplot"
 ac dec 40 1k 10g
+strcmp same "$curplot" "$previous"
+if $same = 0
+  echo "ERROR: differential current injection failed"
+  quit 1
+end
+set dm_current = "$curplot"
 let ti_i = i(vprp_i)/(1 - i(vprp_i))
 let ti_s = i(vprp_s)/(1 - i(vprp_s))
-let dm_i = (ac1.tv_i*ti_i - 1)/(ac1.tv_i + ti_i + 2)
-let dm_s = (ac1.tv_s*ti_s - 1)/(ac1.tv_s + ti_s + 2)
+let dm_i = ({$dm_voltage}.tv_i*ti_i - 1)/({$dm_voltage}.tv_i + ti_i + 2)
+let dm_s = ({$dm_voltage}.tv_s*ti_s - 1)/({$dm_voltage}.tv_s + ti_s + 2)
 
 * COMMON-MODE LOOP
 alter @iprp_i[acmag] = 0
@@ -159,7 +180,14 @@ alter @vprn_i[acphase] = 0
 alter @vprp_s[acmag] = 1
 alter @vprn_s[acmag] = 1
 alter @vprn_s[acphase] = 0
+set previous = "$curplot"
 ac dec 40 1k 10g
+strcmp same "$curplot" "$previous"
+if $same = 0
+  echo "ERROR: common-mode voltage injection failed"
+  quit 1
+end
+set cm_voltage = "$curplot"
 let tv_i = -v(oap_i)/v(outp_i)
 let tv_s = -v(oap_s)/v(outp_s)
 alter @vprp_i[acmag] = 0
@@ -172,13 +200,19 @@ alter @iprn_i[acphase] = 0
 alter @iprp_s[acmag] = 1
 alter @iprn_s[acmag] = 1
 alter @iprn_s[acphase] = 0
+set previous = "$curplot"
 ac dec 40 1k 10g
+strcmp same "$curplot" "$previous"
+if $same = 0
+  echo "ERROR: common-mode current injection failed"
+  quit 1
+end
 let ti_i = i(vprp_i)/(1 - i(vprp_i))
 let ti_s = i(vprp_s)/(1 - i(vprp_s))
-let cm_i = (ac3.tv_i*ti_i - 1)/(ac3.tv_i + ti_i + 2)
-let cm_s = (ac3.tv_s*ti_s - 1)/(ac3.tv_s + ti_s + 2)
-let dm_i = ac2.dm_i
-let dm_s = ac2.dm_s
+let cm_i = ({$cm_voltage}.tv_i*ti_i - 1)/({$cm_voltage}.tv_i + ti_i + 2)
+let cm_s = ({$cm_voltage}.tv_s*ti_s - 1)/({$cm_voltage}.tv_s + ti_s + 2)
+let dm_i = {$dm_current}.dm_i
+let dm_s = {$dm_current}.dm_s
 
 * MARGINS
 let dm_i_mag = mag(dm_i)
@@ -189,14 +223,30 @@ let dm_i_ph = cph(dm_i)*180/pi
 let dm_s_ph = cph(dm_s)*180/pi
 let cm_i_ph = cph(cm_i)*180/pi
 let cm_s_ph = cph(cm_s)*180/pi
+let ugf_i = -1
+let ugf_s = -1
+let cmugf_i = -1
+let cmugf_s = -1
+let phase_i = 1
+let phase_s = 1
+let cmphase_i = 1
+let cmphase_s = 1
 meas ac ugf_i when dm_i_mag=1 fall=1
 meas ac ugf_s when dm_s_mag=1 fall=1
 meas ac cmugf_i when cm_i_mag=1 fall=1
 meas ac cmugf_s when cm_s_mag=1 fall=1
+if ugf_i < 0 | ugf_s < 0 | cmugf_i < 0 | cmugf_s < 0
+  echo "ERROR: a loop has no unity-gain crossing"
+  quit 1
+end
 meas ac phase_i find dm_i_ph at=ugf_i
 meas ac phase_s find dm_s_ph at=ugf_s
 meas ac cmphase_i find cm_i_ph at=cmugf_i
 meas ac cmphase_s find cm_s_ph at=cmugf_s
+if phase_i > 0 | phase_s > 0 | cmphase_i > 0 | cmphase_s > 0
+  echo "ERROR: a loop phase at unity gain was not found"
+  quit 1
+end
 let pm_int = 180 + phase_i
 let pm_samp = 180 + phase_s
 let cm_pm_int = 180 + cmphase_i
@@ -205,7 +255,8 @@ let pm = min(pm_int, pm_samp)
 let cm_pm = min(cm_pm_int, cm_pm_samp)
 let ugf_int_mhz = ugf_i/1e6
 let ugf_samp_mhz = ugf_s/1e6
-let loop_gain_db = db(dm_i_mag[0])
+let cm_ugf_int_mhz = cmugf_i/1e6
+let cm_ugf_samp_mhz = cmugf_s/1e6
 echo "pm_int_deg = $&pm_int"
 echo "pm_samp_deg = $&pm_samp"
 echo "cm_pm_int_deg = $&cm_pm_int"
@@ -214,20 +265,40 @@ echo "pm_deg = $&pm"
 echo "cm_pm_deg = $&cm_pm"
 echo "ugf_int_mhz = $&ugf_int_mhz"
 echo "ugf_samp_mhz = $&ugf_samp_mhz"
+echo "cm_ugf_int_mhz = $&cm_ugf_int_mhz"
+echo "cm_ugf_samp_mhz = $&cm_ugf_samp_mhz"
 
 * GAIN SWEEP
-* Differential output from -0.5 V to 0.5 V, 0.25 V a side
-set gains = ( )
-foreach level -0.5 -0.45 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
-  alter vset dc = $level
-  ac lin 1 10 10
-  let gain = db(mag((v(outp_g)-v(outn_g))/(v(inp_g)-v(inn_g))))
-  set gains = ( $gains "$&gain" )
-end
+* Differential output from -0.5 V to 0.5 V, 0.25 V a side. Each level is checked at DC first,
+* so an output that the servo could not reach fails the run.
+setplot const
 let curve = vector(21)
 let index = 0
-foreach value $gains
-  let curve[index] = $value
+foreach level -0.5 -0.45 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5
+  alter vset dc = $level
+  set previous = "$curplot"
+  op
+  strcmp same "$curplot" "$previous"
+  if $same = 0
+    echo "ERROR: operating point at $level V failed"
+    quit 1
+  end
+  let miss = abs(v(outp_g) - v(outn_g) - ($level))
+  if miss > 0.001
+    echo "ERROR: output held $&miss V away from $level V"
+    quit 1
+  end
+  set previous = "$curplot"
+  ac lin 1 10 10
+  strcmp same "$curplot" "$previous"
+  if $same = 0
+    echo "ERROR: gain point at $level V failed"
+    quit 1
+  end
+  let gain = db(mag((v(outp_g)-v(outn_g))/(v(inp_g)-v(inn_g))))
+  set gain_text = "$&gain"
+  setplot const
+  let curve[index] = $gain_text
   let index = index + 1
 end
 let dc_gain = curve[10]

@@ -1,7 +1,7 @@
 .subckt cmfb outp outn vcm cmfb ref ph1 ph1b ph2 ph2b vdd vss
 
 * REPLICA
-XMrep ref ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; one finger of the OTA sinks, 5 uA
+XMrep ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; one finger of the OTA sinks, 5 uA
 
 * SENSE
 XCcp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; 50 fF

@@ -1,0 +1,86 @@
+int1 settling, one integrate phase with the largest step
+.include $ROOT/spice/int1.spice
+.include $ROOT/spice/int2.spice
+
+.param period=156.25n cycles=8 hold=500n
+
+* SUPPLY, REFERENCES, BIAS
+Vdd vdd 0 {vdd}
+Vrefp vrefp_src 0 {vdd/2+0.5}
+Rrefp vrefp_src vrefp 25
+Crefp vrefp 0 100p
+Vrefn vrefn_src 0 {vdd/2-0.5}
+Rrefn vrefn_src vrefn 25
+Crefn vrefn 0 100p
+Vcm vcm_src 0 {vdd/2}
+Rcm vcm_src vcm 25
+Ccm vcm 0 100p
+Vcmi vcmi_src 0 0.5
+Rcmi vcmi_src vcmi 25
+Ccmi vcmi 0 100p
+Ibias vdd ibias 10u
+Rbias vdd ibias 1meg
+Xbias ibias ib1 ib2 ibclk ic1 ic2 vdd 0 bias
+
+* CLOCK
+* Eight ordinary cycles, then a sampling half and an integrate half of 500 ns, so the
+* final value is read long after the 60 ns point.
+Vclk clk_src 0 pwl(0 0 0.2n {vdd}
++ {0*period+period/2} {vdd} {0*period+period/2+0.2n} 0 {1*period} 0 {1*period+0.2n} {vdd}
++ {1*period+period/2} {vdd} {1*period+period/2+0.2n} 0 {2*period} 0 {2*period+0.2n} {vdd}
++ {2*period+period/2} {vdd} {2*period+period/2+0.2n} 0 {3*period} 0 {3*period+0.2n} {vdd}
++ {3*period+period/2} {vdd} {3*period+period/2+0.2n} 0 {4*period} 0 {4*period+0.2n} {vdd}
++ {4*period+period/2} {vdd} {4*period+period/2+0.2n} 0 {5*period} 0 {5*period+0.2n} {vdd}
++ {5*period+period/2} {vdd} {5*period+period/2+0.2n} 0 {6*period} 0 {6*period+0.2n} {vdd}
++ {6*period+period/2} {vdd} {6*period+period/2+0.2n} 0 {7*period} 0 {7*period+0.2n} {vdd}
++ {7*period+period/2} {vdd} {7*period+period/2+0.2n} 0 {8*period} 0 {8*period+0.2n} {vdd}
++ {8*period+period/2} {vdd} {8*period+period/2+0.2n} 0 {8*period+period/2+hold} 0
++ {8*period+period/2+hold+0.2n} {vdd})
+Rclk clk_src clk 50
+Xclkgen clk ibclk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 clkgen
+
+* INPUT AND CODE
+* Zero input and code 4 until the last cycle, then +1 FS against code 0, a 0.5 V step of v1.
+Vinp vinp_src 0 pwl(0 {vdd/2} {8*period+10n} {vdd/2} {8*period+10.2n} {vdd/2+0.5})
+Rinp vinp_src vinp 50
+Vinn vinn_src 0 pwl(0 {vdd/2} {8*period+10n} {vdd/2} {8*period+10.2n} {vdd/2-0.5})
+Rinn vinn_src vinn 50
+Vhigh high 0 pwl(0 {vdd} {8*period+period/2+2n} {vdd} {8*period+period/2+2.15n} 0)
+Vlow low 0 0
+Xdrive0 high ph2d pos_en0 pos_enb0 neg_en0 neg_enb0 vdd 0 dac_driver
+Xdrive1 high ph2d pos_en1 pos_enb1 neg_en1 neg_enb1 vdd 0 dac_driver
+Xdrive2 high ph2d pos_en2 pos_enb2 neg_en2 neg_enb2 vdd 0 dac_driver
+Xdrive3 high ph2d pos_en3 pos_enb3 neg_en3 neg_enb3 vdd 0 dac_driver
+Xdrive4 low ph2d pos_en4 pos_enb4 neg_en4 neg_enb4 vdd 0 dac_driver
+Xdrive5 low ph2d pos_en5 pos_enb5 neg_en5 neg_enb5 vdd 0 dac_driver
+Xdrive6 low ph2d pos_en6 pos_enb6 neg_en6 neg_enb6 vdd 0 dac_driver
+Xdrive7 low ph2d pos_en7 pos_enb7 neg_en7 neg_enb7 vdd 0 dac_driver
+
+* FIRST INTEGRATOR
+Xint1 vinp vinn vrefp vrefn vcmi vcm v1p v1n ib1 ic1 ph1 ph1b ph1d ph1db ph2 ph2b
++ pos_en0 pos_en1 pos_en2 pos_en3 pos_en4 pos_en5 pos_en6 pos_en7
++ pos_enb0 pos_enb1 pos_enb2 pos_enb3 pos_enb4 pos_enb5 pos_enb6 pos_enb7
++ neg_en0 neg_en1 neg_en2 neg_en3 neg_en4 neg_en5 neg_en6 neg_en7
++ neg_enb0 neg_enb1 neg_enb2 neg_enb3 neg_enb4 neg_enb5 neg_enb6 neg_enb7
++ vdd 0 int1
+
+* NEXT STAGE
+* The second integrator samples v1 on 0.4 pF a side during ph1d.
+Xint2 v1p v1n vcm vrefp vrefn vcmi v2p v2n ib2 ic2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
++ pos_en0 pos_en1 pos_en2 pos_en3 pos_en4 pos_en5 pos_en6 pos_en7
++ pos_enb0 pos_enb1 pos_enb2 pos_enb3 pos_enb4 pos_enb5 pos_enb6 pos_enb7
++ neg_en0 neg_en1 neg_en2 neg_en3 neg_en4 neg_en5 neg_en6 neg_en7
++ neg_enb0 neg_enb1 neg_enb2 neg_enb3 neg_enb4 neg_enb5 neg_enb6 neg_enb7
++ vdd 0 int2
+
+.save v(ph2) v(v1p) v(v1n) v(vdd)
+.tran 0.1n {8*period+period+hold+20n}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+run
+wrdata int1_settle.dat ph2 v1p v1n vdd
+.endc
+.end

@@ -1,0 +1,349 @@
+ota2_ac: OTA2 loop gain in both phases, common-mode loop, gain against output level
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Vcmi vcmi 0 0.5
+Vhigh high 0 {vdd}
+Vss vss 0 0
+
+* INTEGRATE PHASE
+* ph2 high: Cs2 and the DAC units on the summing nodes, comparators evaluated
+Iib_i vdd ibias_i 10u
+Rib_i vdd ibias_i 1meg
+Xbias_i ibias_i vdd ib_i vdd spare_i ref_i vdd vss bias
+Rspare_i spare_i 0 150k
+Xota_i sump_i sumn_i oap_i oan_i cmfb_i ib_i vdd vss ota2
+Xcmfb_i outp_i outn_i vcm cmfb_i ref_i ph1_i ph1b_i ph2_i ph2b_i vdd vss cmfb
+Rph1_i vss ph1_i 50
+Rph1b_i high ph1b_i 50
+Rph2_i high ph2_i 50
+Rph2b_i vss ph2b_i 50
+XCfp_i outp_i sumn_i sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCfn_i outn_i sump_i sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCsp_i sump_i vcm sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCsn_i sumn_i vcm sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCdp_i sump_i vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; eight DAC units of 25 fF
+XCdn_i sumn_i vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; eight DAC units of 25 fF
+Cpp_i sump_i 0 50f
+Cpn_i sumn_i 0 50f
+Cwp_i outp_i 0 15f
+Cwn_i outn_i 0 15f
+
+* Eight comparator signal inputs a side, evaluated, with the tail on and the drains low
+Xqp0_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp1_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp2_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp3_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp4_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp5_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp6_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp7_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn0_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn1_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn2_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn3_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn4_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn5_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn6_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn7_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* SAMPLING PHASE
+* ph1 high: Cs2 and the DAC units off the summing nodes, comparators in reset
+Iib_s vdd ibias_s 10u
+Rib_s vdd ibias_s 1meg
+Xbias_s ibias_s vdd ib_s vdd spare_s ref_s vdd vss bias
+Rspare_s spare_s 0 150k
+Xota_s sump_s sumn_s oap_s oan_s cmfb_s ib_s vdd vss ota2
+Xcmfb_s outp_s outn_s vcm cmfb_s ref_s ph1_s ph1b_s ph2_s ph2b_s vdd vss cmfb
+Rph1_s high ph1_s 50
+Rph1b_s vss ph1b_s 50
+Rph2_s vss ph2_s 50
+Rph2b_s high ph2b_s 50
+XCfp_s outp_s sumn_s sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCfn_s outn_s sump_s sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Cpp_s sump_s 0 50f
+Cpn_s sumn_s 0 50f
+Cwp_s outp_s 0 15f
+Cwn_s outn_s 0 15f
+
+* In reset the drains are precharged and the floating tail sits about a threshold below
+* the inputs, so the sources are held at VCMI, the lighter gate load in this phase.
+Xqp0_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp1_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp2_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp3_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp4_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp5_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp6_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqp7_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn0_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn1_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn2_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn3_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn4_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn5_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn6_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Xqn7_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* LOOP PROBES
+* Voltage probes sit between each OTA output and its load, current probes inject on the load side
+Vprp_i outp_i oap_i dc 0 ac 0
+Vprn_i outn_i oan_i dc 0 ac 0 180
+Iprp_i 0 outp_i dc 0 ac 0
+Iprn_i 0 outn_i dc 0 ac 0 180
+Vprp_s outp_s oap_s dc 0 ac 0
+Vprn_s outn_s oan_s dc 0 ac 0 180
+Iprp_s 0 outp_s dc 0 ac 0
+Iprn_s 0 outn_s dc 0 ac 0 180
+
+* DC PATHS
+* The summing nodes and the CMFB node hold charge only, so 1e9 H chokes give them the DC point
+* that the switching would settle to and vanish from the AC results above 1 kHz.
+Ehp_i hp_i vcmi outn_i outp_i 0.5
+Ehn_i hn_i vcmi outp_i outn_i 0.5
+Lhp_i hp_i sump_i 1e9
+Lhn_i hn_i sumn_i 1e9
+Ecm1_i cm1_i ref_i outp_i vcm 0.5
+Ecm2_i cm2_i cm1_i outn_i vcm 0.5
+Lcm_i cm2_i cmfb_i 1e9
+Ehp_s hp_s vcmi outn_s outp_s 0.5
+Ehn_s hn_s vcmi outp_s outn_s 0.5
+Lhp_s hp_s sump_s 1e9
+Lhn_s hn_s sumn_s 1e9
+Ecm1_s cm1_s ref_s outp_s vcm 0.5
+Ecm2_s cm2_s cm1_s outn_s vcm 0.5
+Lcm_s cm2_s cmfb_s 1e9
+
+* GAIN AGAINST OUTPUT LEVEL
+* A stiff DC servo holds the differential output at vset, 1 F couples the 10 Hz test signal in.
+* Own supplies give each block's current.
+Vdda vdda 0 {vdd}
+Vddb vddb 0 {vdd}
+Vddc vddc 0 {vdd}
+Iib_g vddb ibias_g 10u
+Rib_g vddb ibias_g 1meg
+Xbias_g ibias_g vddb ib_g vddb spare_g ref_g vddb vss bias
+Rspare_g spare_g 0 150k
+Xota_g inp_g inn_g outp_g outn_g cmfb_g ib_g vdda vss ota2
+Xcmfb_g outp_g outn_g vcm cmfb_g ref_g ph1_g ph1b_g ph2_g ph2b_g vddc vss cmfb
+Rph1_g vss ph1_g 50
+Rph1b_g high ph1b_g 50
+Rph2_g high ph2_g 50
+Rph2b_g vss ph2b_g 50
+Cwp_g outp_g 0 15f
+Cwn_g outn_g 0 15f
+Vset vset 0 0
+Eset_p setp_g vcmi vset 0 50
+Eset_n setn_g vcmi vset 0 -50
+Eservo_p servop_g setp_g outn_g outp_g 50
+Eservo_n servon_g setn_g outp_g outn_g 50
+Lservo_p servop_g inp_g 1e9
+Lservo_n servon_g inn_g 1e9
+Vtest_p testp_g vcmi dc 0 ac 0.5
+Vtest_n testn_g vcmi dc 0 ac 0.5 180
+Ctest_p testp_g inp_g 1
+Ctest_n testn_g inn_g 1
+Ecm1_g cm1_g ref_g outp_g vcm 0.5
+Ecm2_g cm2_g cm1_g outn_g vcm 0.5
+Lcm_g cm2_g cmfb_g 1e9
+
+.control
+set num_threads=1
+save outp_i oap_i outp_s oap_s vprp_i#branch vprp_s#branch outp_i outn_i outp_g outn_g inp_g inn_g vcm vdda#branch vddb#branch vddc#branch
+
+* OPERATING POINT
+set previous = "$curplot"
+op
+strcmp same "$curplot" "$previous"
+if $same = 0
+  echo "ERROR: operating point failed"
+  quit 1
+end
+let i_ota_ua = -vdda#branch*1e6
+let i_bias_ua = -vddb#branch*1e6
+let i_cmfb_ua = -vddc#branch*1e6
+let cm_offset_mv = ((v(outp_i)+v(outn_i))/2 - v(vcm))*1000
+echo "i_ota_ua = $&i_ota_ua"
+echo "i_bias_ua = $&i_bias_ua"
+echo "i_cmfb_ua = $&i_cmfb_ua"
+echo "cm_offset_mv = $&cm_offset_mv"
+
+* DIFFERENTIAL LOOP
+* Middlebrook: voltage injection, then current injection, in both phases at once
+alter @vprp_i[acmag] = 1
+alter @vprn_i[acmag] = 1
+alter @vprp_s[acmag] = 1
+alter @vprn_s[acmag] = 1
+set previous = "$curplot"
+ac dec 40 1k 10g
+strcmp same "$curplot" "$previous"
+if $same = 0
+  echo "ERROR: differential voltage injection failed"
+  quit 1
+end
+set dm_voltage = "$curplot"
+let tv_i = -v(oap_i)/v(outp_i)
+let tv_s = -v(oap_s)/v(outp_s)
+alter @vprp_i[acmag] = 0
+alter @vprn_i[acmag] = 0
+alter @vprp_s[acmag] = 0
+alter @vprn_s[acmag] = 0
+alter @iprp_i[acmag] = 1
+alter @iprn_i[acmag] = 1
+alter @iprp_s[acmag] = 1
+alter @iprn_s[acmag] = 1
+set previous = "$curplot"
+ac dec 40 1k 10g
+strcmp same "$curplot" "$previous"
+if $same = 0
+  echo "ERROR: differential current injection failed"
+  quit 1
+end
+set dm_current = "$curplot"
+let ti_i = i(vprp_i)/(1 - i(vprp_i))
+let ti_s = i(vprp_s)/(1 - i(vprp_s))
+let dm_i = ({$dm_voltage}.tv_i*ti_i - 1)/({$dm_voltage}.tv_i + ti_i + 2)
+let dm_s = ({$dm_voltage}.tv_s*ti_s - 1)/({$dm_voltage}.tv_s + ti_s + 2)
+
+* COMMON-MODE LOOP
+alter @iprp_i[acmag] = 0
+alter @iprn_i[acmag] = 0
+alter @iprp_s[acmag] = 0
+alter @iprn_s[acmag] = 0
+alter @vprp_i[acmag] = 1
+alter @vprn_i[acmag] = 1
+alter @vprn_i[acphase] = 0
+alter @vprp_s[acmag] = 1
+alter @vprn_s[acmag] = 1
+alter @vprn_s[acphase] = 0
+set previous = "$curplot"
+ac dec 40 1k 10g
+strcmp same "$curplot" "$previous"
+if $same = 0
+  echo "ERROR: common-mode voltage injection failed"
+  quit 1
+end
+set cm_voltage = "$curplot"
+let tv_i = -v(oap_i)/v(outp_i)
+let tv_s = -v(oap_s)/v(outp_s)
+alter @vprp_i[acmag] = 0
+alter @vprn_i[acmag] = 0
+alter @vprp_s[acmag] = 0
+alter @vprn_s[acmag] = 0
+alter @iprp_i[acmag] = 1
+alter @iprn_i[acmag] = 1
+alter @iprn_i[acphase] = 0
+alter @iprp_s[acmag] = 1
+alter @iprn_s[acmag] = 1
+alter @iprn_s[acphase] = 0
+set previous = "$curplot"
+ac dec 40 1k 10g
+strcmp same "$curplot" "$previous"
+if $same = 0
+  echo "ERROR: common-mode current injection failed"
+  quit 1
+end
+let ti_i = i(vprp_i)/(1 - i(vprp_i))
+let ti_s = i(vprp_s)/(1 - i(vprp_s))
+let cm_i = ({$cm_voltage}.tv_i*ti_i - 1)/({$cm_voltage}.tv_i + ti_i + 2)
+let cm_s = ({$cm_voltage}.tv_s*ti_s - 1)/({$cm_voltage}.tv_s + ti_s + 2)
+let dm_i = {$dm_current}.dm_i
+let dm_s = {$dm_current}.dm_s
+
+* MARGINS
+let dm_i_mag = mag(dm_i)
+let dm_s_mag = mag(dm_s)
+let cm_i_mag = mag(cm_i)
+let cm_s_mag = mag(cm_s)
+let dm_i_ph = cph(dm_i)*180/pi
+let dm_s_ph = cph(dm_s)*180/pi
+let cm_i_ph = cph(cm_i)*180/pi
+let cm_s_ph = cph(cm_s)*180/pi
+let ugf_i = -1
+let ugf_s = -1
+let cmugf_i = -1
+let cmugf_s = -1
+let phase_i = 1
+let phase_s = 1
+let cmphase_i = 1
+let cmphase_s = 1
+meas ac ugf_i when dm_i_mag=1 fall=1
+meas ac ugf_s when dm_s_mag=1 fall=1
+meas ac cmugf_i when cm_i_mag=1 fall=1
+meas ac cmugf_s when cm_s_mag=1 fall=1
+if ugf_i < 0 | ugf_s < 0 | cmugf_i < 0 | cmugf_s < 0
+  echo "ERROR: a loop has no unity-gain crossing"
+  quit 1
+end
+meas ac phase_i find dm_i_ph at=ugf_i
+meas ac phase_s find dm_s_ph at=ugf_s
+meas ac cmphase_i find cm_i_ph at=cmugf_i
+meas ac cmphase_s find cm_s_ph at=cmugf_s
+if phase_i > 0 | phase_s > 0 | cmphase_i > 0 | cmphase_s > 0
+  echo "ERROR: a loop phase at unity gain was not found"
+  quit 1
+end
+let pm_int = 180 + phase_i
+let pm_samp = 180 + phase_s
+let cm_pm_int = 180 + cmphase_i
+let cm_pm_samp = 180 + cmphase_s
+let pm = min(pm_int, pm_samp)
+let cm_pm = min(cm_pm_int, cm_pm_samp)
+let ugf_int_mhz = ugf_i/1e6
+let ugf_samp_mhz = ugf_s/1e6
+let cm_ugf_int_mhz = cmugf_i/1e6
+let cm_ugf_samp_mhz = cmugf_s/1e6
+echo "pm_int_deg = $&pm_int"
+echo "pm_samp_deg = $&pm_samp"
+echo "cm_pm_int_deg = $&cm_pm_int"
+echo "cm_pm_samp_deg = $&cm_pm_samp"
+echo "pm_deg = $&pm"
+echo "cm_pm_deg = $&cm_pm"
+echo "ugf_int_mhz = $&ugf_int_mhz"
+echo "ugf_samp_mhz = $&ugf_samp_mhz"
+echo "cm_ugf_int_mhz = $&cm_ugf_int_mhz"
+echo "cm_ugf_samp_mhz = $&cm_ugf_samp_mhz"
+
+* GAIN SWEEP
+* Differential output from -0.6 V to 0.6 V, 0.3 V a side. Each level is checked at DC first,
+* so an output that the servo could not reach fails the run.
+setplot const
+let curve = vector(25)
+let index = 0
+foreach level -0.6 -0.55 -0.5 -0.45 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6
+  alter vset dc = $level
+  set previous = "$curplot"
+  op
+  strcmp same "$curplot" "$previous"
+  if $same = 0
+    echo "ERROR: operating point at $level V failed"
+    quit 1
+  end
+  let miss = abs(v(outp_g) - v(outn_g) - ($level))
+  if miss > 0.001
+    echo "ERROR: output held $&miss V away from $level V"
+    quit 1
+  end
+  set previous = "$curplot"
+  ac lin 1 10 10
+  strcmp same "$curplot" "$previous"
+  if $same = 0
+    echo "ERROR: gain point at $level V failed"
+    quit 1
+  end
+  let gain = db(mag((v(outp_g)-v(outn_g))/(v(inp_g)-v(inn_g))))
+  set gain_text = "$&gain"
+  setplot const
+  let curve[index] = $gain_text
+  let index = index + 1
+end
+let dc_gain = curve[12]
+let gain_min = vecmin(curve)
+let gain_drop = dc_gain - gain_min
+echo "dc_gain_db = $&dc_gain"
+echo "gain_min_db = $&gain_min"
+echo "gain_drop_db = $&gain_drop"
+echo "gain_curve_db = $&curve"
+.endc
+.end

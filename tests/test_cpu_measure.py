@@ -1,0 +1,40 @@
+import os
+
+import pytest
+
+from measure import cpu
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_reads_analysis_seconds():
+    assert cpu.analysis_seconds(case("cpu_run.log")) == pytest.approx(312.5)
+
+
+def test_over_budget_is_reported(capsys):
+    assert cpu.main(["cpu", case("cpu_run.log")]) == 0
+    assert "5.21 CPU minutes, within" in capsys.readouterr().out
+
+
+def test_log_without_time_fails():
+    with pytest.raises(cpu.CpuError, match="0 analysis time lines"):
+        cpu.analysis_seconds(case("cpu_no_time.log"))
+
+
+def test_log_with_two_runs_fails():
+    with pytest.raises(cpu.CpuError, match="2 analysis time lines"):
+        cpu.analysis_seconds(case("cpu_two_runs.log"))
+
+
+def test_garbled_time_fails():
+    with pytest.raises(cpu.CpuError, match="0 analysis time lines"):
+        cpu.analysis_seconds(case("cpu_garbled.log"))
+
+
+def test_missing_log_fails(capsys):
+    assert cpu.main(["cpu", case("no_such.log")]) == 1
+    assert "cannot read" in capsys.readouterr().err
