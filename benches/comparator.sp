@@ -1,0 +1,183 @@
+Comparator regeneration time and input range
+
+.param period=156.25n
+
+* SUPPLY AND REFERENCES
+Vdd vdd 0 {vdd}
+Vcm cm 0 {vdd/2}
+Vref_mid ref_mid_src 0 {vdd/2}
+Rref_mid ref_mid_src ref_mid 25
+Cref_mid ref_mid 0 100p
+Vref_high ref_high_src 0 {vdd/2+0.21875}
+Rref_high ref_high_src ref_high 25
+Cref_high ref_high 0 100p
+Vref_low ref_low_src 0 {vdd/2-0.21875}
+Rref_low ref_low_src ref_low 25
+Cref_low ref_low 0 100p
+
+* CLOCK
+Vclk clk_src 0 pulse({vdd} 0 {period/2} 0.2n 0.2n {period/2-0.2n} {period})
+Rclk clk_src clk 50
+
+* INPUT
+* written by the control block, one value a cycle
+Vinp inp_src cm pwl(0 0 1u 0)
+Vinn inn_src cm pwl(0 0 1u 0)
+Rinp inp_src inp 50
+Rinn inn_src inn 50
+
+* COMPARATORS
+* thresholds of 0 and +/-437.5 mV, the middle and outer comparators of the quantizer
+Xmiddle inp inn ref_mid ref_mid clk q_middle qb_middle vdd 0 comparator
+Xupper inp inn ref_high ref_low clk q_upper qb_upper vdd 0 comparator
+Xlower inp inn ref_low ref_high clk q_lower qb_lower vdd 0 comparator
+Cq_middle q_middle 0 10f ; logic pins
+Cq_upper q_upper 0 10f ; logic pins
+Cq_lower q_lower 0 10f ; logic pins
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(q_middle) v(q_upper) v(q_lower)
+let period = 156.25e-9
+let regen_1mv_ns = -1
+let regen_1uv_ns = -1
+
+* REGENERATION
+* The sign of the overdrive flips every cycle, so q rises in cycles 1 and 3 and falls
+* in cycles 2 and 4. The slowest of the four decisions is kept.
+foreach overdrive 1e-3 1e-6
+  set pwl_p = "0 0"
+  set pwl_n = "0 0"
+  let previous = -$overdrive
+  let cycle = 0
+  while cycle < 5
+    let t_step = cycle * period + 5e-9
+    let t_end = t_step + 1e-9
+    let value = $overdrive * (4 * (cycle / 2 - floor(cycle / 2)) - 1)
+    if cycle = 0
+      let value = -$overdrive
+    end
+    let half_old = previous / 2
+    let half_old_n = -half_old
+    let half_new = value / 2
+    let half_new_n = -half_new
+    set pwl_p = "$pwl_p $&t_step $&half_old $&t_end $&half_new"
+    set pwl_n = "$pwl_n $&t_step $&half_old_n $&t_end $&half_new_n"
+    let previous = value
+    let cycle = cycle + 1
+  end
+  alter @vinp[pwl] = [ $pwl_p ]
+  alter @vinn[pwl] = [ $pwl_n ]
+  let stop = 5 * period
+  tran 5p $&stop
+
+  let half = v(vdd)[0] / 2
+  let worst = -1
+  let cycle = 1
+  while cycle < 5
+    let start = cycle * period
+    let t_clock = -1
+    let t_q = -1
+    meas tran t_clock when v(clk)=$&half fall=1 td=$&start
+    if t_clock < 0
+      echo "ERROR: no clock fall in cycle $&cycle"
+      quit 1
+    end
+    meas tran t_q when v(q_middle)=$&half cross=1 td=$&t_clock
+    if t_q < 0
+      echo "ERROR: q did not switch in cycle $&cycle at $overdrive V overdrive"
+      quit 1
+    end
+    if t_q > start + period
+      echo "ERROR: q switched after cycle $&cycle at $overdrive V overdrive"
+      quit 1
+    end
+    let worst = max(worst, t_q - t_clock)
+    let cycle = cycle + 1
+  end
+  if $overdrive = 1e-3
+    let regen_1mv_ns = worst * 1e9
+  else
+    let regen_1uv_ns = worst * 1e9
+  end
+end
+
+* INPUT RANGE
+* Each input steps over VCM - 0.35 V to VCM + 0.35 V in five levels, 25 cycles in all,
+* and each of the three comparators must decide (inp - inn) against its threshold.
+* The vectors go to the constant plot, so the next transient can still see them.
+setplot const
+let levels = (vector(5) - 2) * 0.175
+let thresholds = vector(3)
+let thresholds[0] = 0
+let thresholds[1] = 0.4375
+let thresholds[2] = -0.4375
+let cases = 25
+set pwl_p = "0 0"
+set pwl_n = "0 0"
+let old_p = 0
+let old_n = 0
+let index = 0
+while index < cases
+  let t_step = (index + 1) * period + 5e-9
+  let t_end = t_step + 1e-9
+  let new_p = levels[floor(index / 5)]
+  let new_n = levels[index - 5 * floor(index / 5)]
+  set pwl_p = "$pwl_p $&t_step $&old_p $&t_end $&new_p"
+  set pwl_n = "$pwl_n $&t_step $&old_n $&t_end $&new_n"
+  let old_p = new_p
+  let old_n = new_n
+  let index = index + 1
+end
+alter @vinp[pwl] = [ $pwl_p ]
+alter @vinn[pwl] = [ $pwl_n ]
+let stop = (cases + 1) * period
+tran 0.1n $&stop
+
+let half = v(vdd)[0] / 2
+let failures = 0
+let checked = 0
+let index = 0
+while index < cases
+  let difference = levels[floor(index / 5)] - levels[index - 5 * floor(index / 5)]
+  let t_read = (index + 2) * period - 3e-9
+  let which = 0
+  foreach name middle upper lower
+    let threshold = thresholds[which]
+    let which = which + 1
+    if abs(difference - threshold) gt 0.01
+      let level = -1
+      meas tran level find v(q_$name) at=$&t_read
+      if level < -0.5
+        echo "ERROR: no level on q_$name in range step $&index"
+        quit 1
+      end
+      let expected = difference gt threshold
+      let decided = level gt half
+      let checked = checked + 1
+      if expected ne decided
+        let failures = failures + 1
+      end
+    end
+  end
+  let index = index + 1
+end
+
+if regen_1mv_ns < 0
+  echo "ERROR: no regeneration time at 1 mV"
+  quit 1
+end
+if regen_1uv_ns < 0
+  echo "ERROR: no regeneration time at 1 uV"
+  quit 1
+end
+if checked ne 70
+  echo "ERROR: $&checked range decisions checked instead of 70"
+  quit 1
+end
+echo "regen_1mv_ns = $&regen_1mv_ns"
+echo "regen_1uv_ns = $&regen_1uv_ns"
+echo "range_failures = $&failures"
+.endc
+
+.end
