@@ -4,6 +4,7 @@ Clock generator phases into estimated switch loads
 Vdd vdd 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 77.925n 156.25n)
 Rclk clk_src clk 50
+Cclk clk 0 50f ; pad and wire
 
 * BIAS
 Ibias ib 0 10u
@@ -23,45 +24,79 @@ Cph2db ph2db 0 0.1p
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(ph1) v(ph1b) v(ph1d) v(ph1db) v(ph2) v(ph2b) v(ph2d) v(ph2db) i(Vdd)
+save v(vdd) v(ph1) v(ph1d) v(ph2) v(ph2d) i(Vdd)
 tran 10p 500n
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] * 0.1
 let high = v(vdd)[0] * 0.9
 
-* third cycle, starting at 312.5 ns
+* THIRD CYCLE, FROM 312.5 NS
+let t_ph1_fall = -1
+let t_ph1d_fall = -1
+let t_ph2_rise = -1
+let t_ph2_fall = -1
+let t_ph2d_fall = -1
+let t_ph1_rise = -1
 meas tran t_ph1_fall when v(ph1)=$&half fall=1 td=312n
 meas tran t_ph1d_fall when v(ph1d)=$&half fall=1 td=312n
 meas tran t_ph2_rise when v(ph2)=$&half rise=1 td=312n
 meas tran t_ph2_fall when v(ph2)=$&half fall=1 td=395n
 meas tran t_ph2d_fall when v(ph2d)=$&half fall=1 td=395n
 meas tran t_ph1_rise when v(ph1)=$&half rise=1 td=400n
+let order = t_ph1_fall gt 0 and t_ph1d_fall gt t_ph1_fall and t_ph2_rise gt t_ph1d_fall
+let order = order and t_ph2_fall gt t_ph2_rise and t_ph2d_fall gt t_ph2_fall and t_ph1_rise gt t_ph2d_fall
+if order = 0
+  echo "ERROR: clock phases missing or out of order in the third cycle"
+  quit 1
+end
 
 * EDGES INTO THE LOADS
+let ph1_rise_a = -1
+let ph1_rise_b = -1
+let ph2_fall_a = -1
+let ph2_fall_b = -1
+let ph1d_fall_a = -1
+let ph1d_fall_b = -1
+let ph2d_rise_a = -1
+let ph2d_rise_b = -1
 meas tran ph1_rise_a when v(ph1)=$&low rise=1 td=400n
 meas tran ph1_rise_b when v(ph1)=$&high rise=1 td=400n
-meas tran ph2_fall_a when v(ph2)=$&high fall=1 td=312n
-meas tran ph2_fall_b when v(ph2)=$&low fall=1 td=312n
+meas tran ph2_fall_a when v(ph2)=$&high fall=1 td=395n
+meas tran ph2_fall_b when v(ph2)=$&low fall=1 td=395n
 meas tran ph1d_fall_a when v(ph1d)=$&high fall=1 td=312n
 meas tran ph1d_fall_b when v(ph1d)=$&low fall=1 td=312n
 meas tran ph2d_rise_a when v(ph2d)=$&low rise=1 td=312n
 meas tran ph2d_rise_b when v(ph2d)=$&high rise=1 td=312n
+let edges = vector(4)
+let edges[0] = ph1_rise_b - ph1_rise_a
+let edges[1] = ph2_fall_b - ph2_fall_a
+let edges[2] = ph1d_fall_b - ph1d_fall_a
+let edges[3] = ph2d_rise_b - ph2d_rise_a
+let starts = ph1_rise_a gt 0 and ph2_fall_a gt 0 and ph1d_fall_a gt 0 and ph2d_rise_a gt 0
+if starts = 0 or vecmin(edges) le 0
+  echo "ERROR: an edge into the loads was not measured"
+  quit 1
+end
+let edge_worst = vecmax(edges)
 
+let idd = 1
 meas tran idd avg i(Vdd) from=312.5n to=468.75n
+if idd ge 0
+  echo "ERROR: no supply current measured"
+  quit 1
+end
 
 let gap = (t_ph2_rise - t_ph1d_fall) * 1e9
 let ph2_width = (t_ph2_fall - t_ph2_rise) * 1e9
-let ph2d_to_ph1 = (t_ph1_rise - t_ph2d_fall) * 1e9
-let ph1_to_ph1d = (t_ph1d_fall - t_ph1_fall) * 1e9
-let edge_worst = max(vecmax(ph1_rise_b - ph1_rise_a), vecmax(ph2_fall_b - ph2_fall_a))
-let edge_worst = max(edge_worst, vecmax(ph1d_fall_b - ph1d_fall_a))
-let edge_worst = max(edge_worst, vecmax(ph2d_rise_b - ph2d_rise_a)) * 1e9
+let guard = (t_ph1_rise - t_ph2d_fall) * 1e9
+let ph1d_delay = (t_ph1d_fall - t_ph1_fall) * 1e9
+let edge_max = edge_worst * 1e9
 let current = -idd * 1e6
 echo "gap_ns = $&gap"
 echo "ph2_width_ns = $&ph2_width"
-echo "ph2d_to_ph1_ns = $&ph2d_to_ph1"
-echo "ph1_to_ph1d_ns = $&ph1_to_ph1d"
-echo "edge_max_ns = $&edge_worst"
+echo "guard_ns = $&guard"
+echo "ph1d_delay_ns = $&ph1d_delay"
+echo "edge_max_ns = $&edge_max"
 echo "idd_ua = $&current"
 .endc
 

@@ -8,7 +8,10 @@ DWA path from the falling delayed sampling phase to the DAC driver inputs
 * SUPPLY, CLOCK AND BIAS
 Vdd vdd 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 77.925n 156.25n)
+* A bare gate behind 50 ohm stalls the transient at clock edges, so the clock and
+* comparator inputs carry their real pin loads.
 Rclk clk_src clk 50
+Cclk clk 0 50f ; pad and wire
 Ibias ib 0 10u
 Rbias ib 0 1meg
 Xclkgen clk ib ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 clkgen
@@ -36,6 +39,8 @@ Vinp inp_src 0 pulse({vdd/2 - od/2} {vdd/2 + od/2} 40n 0.2n 0.2n 156.05n 312.5n)
 Vinn inn_src 0 pulse({vdd/2 + od/2} {vdd/2 - od/2} 40n 0.2n 0.2n 156.05n 312.5n)
 Rinp inp_src inp 50
 Rinn inn_src inn 50
+Cinp inp 0 0.5p ; second integrator output
+Cinn inn 0 0.5p ; second integrator output
 
 * COMPARATOR
 * It decides q4 while q0 to q3 are held high and q5 to q7 low, so the code alternates
@@ -49,6 +54,14 @@ Vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})
 Xdwa vdd vdd vdd vdd q4 0 0 0 ph1d ph2 rst_n vdd d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 dwa
 
 * DRIVERS
+Cd0 d0 0 10f ; wire
+Cd1 d1 0 10f ; wire
+Cd2 d2 0 10f ; wire
+Cd3 d3 0 10f ; wire
+Cd4 d4 0 10f ; wire
+Cd5 d5 0 10f ; wire
+Cd6 d6 0 10f ; wire
+Cd7 d7 0 10f ; wire
 Xdriver0 d0 ph2d pos_en0 pos_enb0 neg_en0 neg_enb0 vdd 0 dac_driver
 Xdriver1 d1 ph2d pos_en1 pos_enb1 neg_en1 neg_enb1 vdd 0 dac_driver
 Xdriver2 d2 ph2d pos_en2 pos_enb2 neg_en2 neg_enb2 vdd 0 dac_driver
@@ -94,71 +107,22 @@ Cneg_enb7 neg_enb7 0 35f
 
 .control
 set num_threads=1
-save v(vdd) v(ph1d) v(ph2) v(q4) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+set wr_vecnames
+set wr_singlescale
+save v(vdd) v(ph1d) v(ph2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+save v(pos_en0) v(pos_enb0) v(neg_en0) v(neg_enb0)
 
-* Cycles 2 to 17 are measured. In each, the last d line to cross VDD/2 before ph1d
-* rises again ends the path, so a decision that misses the latch shows up as the
-* latch opening at the end of the integrate phase.
-let period = 156.25e-9
-let gap_min = 1
+* Both records go to the run folder and measure.path reads them.
 foreach overdrive 1m 1u
   alterparam od=$overdrive
   reset
   tran 20p 2.85u
-  let half = v(vdd)[0] / 2
-  let worst = 0
-  let cycle = 2
-  while cycle < 18
-    let start = cycle * period
-    let t_fall = -1
-    let t_rise = -1
-    let t_open = -1
-    meas tran t_fall when v(ph1d)=$&half fall=1 td=$&start
-    if t_fall < 0
-      echo "ERROR: no ph1d fall in cycle $&cycle"
-      quit 1
-    end
-    meas tran t_rise when v(ph2)=$&half rise=1 td=$&t_fall
-    meas tran t_open when v(ph1d)=$&half rise=1 td=$&t_fall
-    if t_rise < 0
-      echo "ERROR: no ph2 rise in cycle $&cycle"
-      quit 1
-    end
-    if t_open < 0
-      echo "ERROR: no ph1d rise after cycle $&cycle"
-      quit 1
-    end
-    let gap_min = min(gap_min, t_rise - t_fall)
-
-    * latest d crossing
-    let last = -1
-    foreach line 0 1 2 3 4 5 6 7
-      let t_line = -1
-      meas tran t_line when v(d$line)=$&half cross=1 td=$&t_fall
-      if t_line > 0
-        if t_line < t_open
-          let last = max(last, t_line)
-        end
-      end
-    end
-    if last < 0
-      echo "ERROR: no d line switched in cycle $&cycle at $overdrive overdrive"
-      quit 1
-    end
-    let worst = max(worst, last - t_fall)
-    let cycle = cycle + 1
-  end
   if $overdrive eq 1m
-    let path = worst * 1e9
+    wrdata dwa_path_1m.dat vdd ph1d ph2 d0 d1 d2 d3 d4 d5 d6 d7 pos_en0 pos_enb0 neg_en0 neg_enb0
   else
-    let path_1uv = worst * 1e9
+    wrdata dwa_path_1u.dat vdd ph1d ph2 d0 d1 d2 d3 d4 d5 d6 d7 pos_en0 pos_enb0 neg_en0 neg_enb0
   end
 end
-
-let gap = gap_min * 1e9
-echo "path_ns = $&path"
-echo "gap_ns = $&gap"
-echo "path_1uv_ns = $&path_1uv"
 .endc
 
 .end

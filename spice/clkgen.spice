@@ -13,27 +13,24 @@ XMbias ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.5
 Cw_ib ib vss 2f ; wire
 
 * GAP DELAY AFTER PH1D
-* The gap is a ramp on a MIM capacitor charged by twice the bias current and read by an
-* inverter near VDD/2. C x VDD over I stays within a few percent over the corners because
-* high capacitance comes with low supply.
-XMgap_src gap_src ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; 20 uA
-XMgap_sw gap_ramp ph1d gap_src vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; starts the ramp
-XMgap_clr gap_ramp ph1d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; clears the ramp
-XCgap gap_ramp vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 ; 122 fF, 5.5 ns ramp to VDD/2
-XMgap_detn hold_ph2 gap_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; threshold near VDD/2
-XMgap_detp hold_ph2 gap_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; threshold near VDD/2
-Cw_gap_src gap_src vss 2f ; wire
+* The gap is a ramp on a MIM capacitor charged by the bias current and read by an
+* inverter that trips near 1 V. The source feeds the ramp directly and the clear switch
+* sinks its current while ph1d is high, because a switch in series would dump the charge
+* of the source's drain onto the ramp and halve the gap at the fast corner.
+XMgap_src gap_ramp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; 10 uA
+XMgap_clr gap_ramp ph1d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; holds the ramp near 0 V at 10 uA
+XCgap gap_ramp vss sky130_fd_pr__cap_mim_m3_1 w=5.37 l=5.37 ; 61 fF, 6 ns ramp to the trip point
+XMgap_detn hold_ph2 gap_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; trips near 1 V
+XMgap_detp hold_ph2 gap_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; trips near 1 V
 Cw_gap_ramp gap_ramp vss 2f ; wire
 Cw_hold_ph2 hold_ph2 vss 2f ; wire
 
 * GUARD DELAY AFTER PH2D
-XMguard_src guard_src ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; 20 uA
-XMguard_sw guard_ramp ph2d guard_src vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; starts the ramp
-XMguard_clr guard_ramp ph2d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; clears the ramp
-XCguard guard_ramp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF, about 1 ns ramp
-XMguard_detn hold_ph1 guard_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; threshold near VDD/2
-XMguard_detp hold_ph1 guard_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; threshold near VDD/2
-Cw_guard_src guard_src vss 2f ; wire
+XMguard_src guard_ramp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; 10 uA
+XMguard_clr guard_ramp ph2d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; holds the ramp near 0 V at 10 uA
+XCguard guard_ramp vss sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 ; 15 fF, 1.5 ns ramp
+XMguard_detn hold_ph1 guard_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; trips near 1 V
+XMguard_detp hold_ph1 guard_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 ; trips near 1 V
 Cw_guard_ramp guard_ramp vss 2f ; wire
 Cw_hold_ph1 hold_ph1 vss 2f ; wire
 
@@ -100,10 +97,10 @@ XMph2d1n ph2d_1 ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.1
 XMph2d1p ph2d_1 ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; slow stage
 XMph2d2n ph2d_2 ph2d_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; slow stage
 XMph2d2p ph2d_2 ph2d_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; slow stage
-XMph2d3n ph2d_a ph2d_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; taper
-XMph2d3p ph2d_a ph2d_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; taper
-XMph2dn ph2d ph2d_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; 0.1 pF edge
-XMph2dp ph2d ph2d_a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58 ; 0.1 pF edge
+XMph2d3n ph2d_a ph2d_2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; taper
+XMph2d3p ph2d_a ph2d_2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; taper
+XMph2dn ph2d ph2d_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; 0.1 pF and eight drivers
+XMph2dp ph2d ph2d_a vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; 0.1 pF and eight drivers
 XMph2dbn ph2d_c ph2d_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; taper
 XMph2dbp ph2d_c ph2d_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; taper
 XMph2db_n ph2db ph2d_c vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; 0.1 pF edge

@@ -30,7 +30,19 @@ Addelay4 dl4 dd4 dwa_latch
 Addelay5 dl5 dd5 dwa_latch
 Addelay6 dl6 dd6 dwa_latch
 Addelay7 dl7 dd7 dwa_latch
-Adbridge [dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7] [d0 d1 d2 d3 d4 d5 d6 d7] dwa_drive
+Adbridge [dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7] [do0 do1 do2 do3 do4 do5 do6 do7] dwa_drive
+
+* OUTPUT RESISTANCE
+* The last gate's drive is kept as a resistor, because the ideal bridge output on a bare
+* driver gate stalls the transient solver at clock edges.
+Rout0 do0 d0 1k
+Rout1 do1 d1 1k
+Rout2 do2 d2 1k
+Rout3 do3 d3 1k
+Rout4 do4 d4 1k
+Rout5 do5 d5 1k
+Rout6 do6 d6 1k
+Rout7 do7 d7 1k
 
 .model dwa_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model dwa_shifter d_buffer rise_delay={dwa_q_delay} fall_delay={dwa_q_delay}
