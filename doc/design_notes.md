@@ -53,3 +53,22 @@ schematic runs of `signoff sim` at the corner named.
   in the modulator.
 - The ladder first used w=0.35 units, where the kit's res_high_po head resistance of about
   700 ohm left little of the 1 kohm for the body. The units are now w=2.85 l=7.5.
+
+## Clock generator and DWA path
+- The first dwa_path run stopped with "Timestep too small" at clock edges. Ideal sources drove
+  bare gates there (the 50 ohm clock and inputs into a few fF, and the dac_bridge outputs into
+  the driver gates). Tolerances, gear integration and a PWL clock did not help. The bench now
+  loads the clock pin with 50 fF and the comparator inputs with 0.5 pF a side, as the second
+  integrator does, and the DWA wrapper gives each d output the 1 kohm drive resistance of a
+  logic gate.
+- The gap was 3.3 ns at fast, 4.1 ns at tt and 5.9 ns at slow, below the 5 ns row. A series
+  switch between the ramp current source and the ramp capacitor dumped the source's channel
+  charge, larger than the 122 fF ramp, onto the ramp. The sources now feed their ramps
+  directly and the clear transistors sink their current, which gives 6.1 to 7.8 ns. The same
+  change lifted the guard from ph2d to ph1 from about 0.5 ns to 2.4 to 3.2 ns. The clock
+  generator now draws 54.5 uA at tt, since each 10 uA ramp current flows while its ramp is
+  held clear.
+- The DAC driver's enable edge was 0.297 ns at tt against 0.3 ns, so it would have failed at
+  slow. Its NAND now has 4 um nfets and 6 um pfets, and the edge is at most 0.167 ns at slow.
+- Two instances of the d_cosim library in one deck crash ngspice ("Duplicate value 1 in
+  cm_irreversible"). Every deck has exactly one DWA instance.
