@@ -15,9 +15,11 @@ def test_reads_analysis_seconds():
     assert cpu.analysis_seconds(case("cpu_run.log")) == pytest.approx(312.5)
 
 
-def test_over_budget_is_reported(capsys):
-    assert cpu.main(["cpu", case("cpu_run.log")]) == 0
-    assert "5.21 CPU minutes, within" in capsys.readouterr().out
+def test_budget_verdict_in_both_directions(capsys):
+    assert cpu.main(["cpu", case("cpu_run.log"), case("cpu_over.log")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].endswith("5.21 CPU minutes, within the 10-minute budget")
+    assert lines[1].endswith("11.67 CPU minutes, over the 10-minute budget")
 
 
 def test_log_without_time_fails():
