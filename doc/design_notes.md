@@ -40,9 +40,10 @@ schematic runs of `signoff sim` at the corner named.
   tap holds the kick to a few millivolts, and the thresholds are now -510 to +512 mV.
 - The remaining error is a scale of about 1.15 that grows slightly with the threshold. The
   comparator alone, with ideal sources, resolves its +/-0.5 V threshold within 10 mV. In the
-  quantizer the eight comparators kick the shared input by about 33 mV differentially and by
-  a different common mode than the decoupled taps, so the signal and reference pairs decide at
-  different common modes. The own row quantizer_thresholds (2 mV) stays pending. A sampled
+  quantizer the eight comparators kick the shared input by about 33 mV differentially while
+  the decoupled taps move by a few millivolts. We take this to be the cause, since the signal
+  and reference pairs then decide at different common modes and the threshold scales with the
+  ratio of their overdrives. The own row quantizer_thresholds (2 mV) stays pending. A sampled
   reference (the input and tap difference stored on capacitors in the sampling half) or an
   input buffer are the candidate fixes. The loop sees the error as a quantizer gain of about
   0.87, which a second-order loop with a 9-level quantizer tolerates.
