@@ -30,6 +30,12 @@ schematic runs of `signoff sim` at the corner named.
   about 15 CPU minutes, over the 10-minute budget. On a 20-cycle copy of the run, the KLU solver
   took 60 s, a 5 ns step ceiling 68 s, and both together 51 s, with the same codes. The
   whole-modulator decks now use both, and the whole dc run at tt took 414 s.
+- The d_cosim model of the DWA logic cannot step back when the analog solver rejects a time
+  step, so ngspice warns "XSPICE time is behind vtime". In the tt dc run of `signoff run
+  signoff/robsig.toml` this happened 35 times in 160 cycles, with the logic at most 0.35 ns
+  ahead of the analog time, and twice in the dwa_path run at slow. An input edge in that
+  window can reach the logic up to 0.35 ns late. The DWA path keeps 1.46 ns of margin at
+  slow, so we leave it, and the path figures carry that uncertainty.
 
 ## Quantizer
 - The first quantizer resolved its outer thresholds at +/-78 mV instead of +/-437.5 mV at tt
