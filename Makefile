@@ -6,6 +6,7 @@ PYTHON ?= python3
 all: dwa
 
 include mk/dwa.mk
+include mk/layout.mk
 
 # MAIN RUN
 typical: dwa

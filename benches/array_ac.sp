@@ -74,7 +74,13 @@ set wr_vecnames
 set wr_singlescale
 alter vrp acmag=1
 let supply = 0
+set previous = "$curplot"
 op
+strcmp same "$curplot" "$previous"
+if $same = 0
+  echo "ERROR: operating point failed"
+  quit 1
+end
 let supply = v(vdd)
 echo "side unit frequency i_sump i_sumn" > array_ac.dat
 
@@ -82,7 +88,13 @@ echo "side unit frequency i_sump i_sumn" > array_ac.dat
 foreach unit 0 1 2 3 4 5 6 7
   alter vpb$unit dc=0
   alter vne$unit dc=0
+  set previous = "$curplot"
   ac lin 1 1meg 1meg
+  strcmp same "$curplot" "$previous"
+  if $same = 0
+    echo "ERROR: AC drive of unit $unit failed"
+    quit 1
+  end
   let isump = imag(i(vsp))
   let isumn = imag(i(vsn))
   echo "p $unit 1e6 $&isump $&isumn" >> array_ac.dat
@@ -94,7 +106,13 @@ end
 foreach unit 0 1 2 3 4 5 6 7
   alter vnb$unit dc=0
   alter vpe$unit dc=0
+  set previous = "$curplot"
   ac lin 1 1meg 1meg
+  strcmp same "$curplot" "$previous"
+  if $same = 0
+    echo "ERROR: AC drive of unit $unit failed"
+    quit 1
+  end
   let isump = imag(i(vsp))
   let isumn = imag(i(vsn))
   echo "n $unit 1e6 $&isump $&isumn" >> array_ac.dat

@@ -54,14 +54,14 @@ Vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})
 Xdwa vdd vdd vdd vdd q4 0 0 0 ph1d ph2 rst_n vdd d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 dwa
 
 * DRIVERS
-Cd0 d0 0 10f ; wire
-Cd1 d1 0 10f ; wire
-Cd2 d2 0 10f ; wire
-Cd3 d3 0 10f ; wire
-Cd4 d4 0 10f ; wire
-Cd5 d5 0 10f ; wire
-Cd6 d6 0 10f ; wire
-Cd7 d7 0 10f ; wire
+Cd0 d0 0 10f ; wire, as in the flow/dwa.sdc load
+Cd1 d1 0 10f ; wire, as in the flow/dwa.sdc load
+Cd2 d2 0 10f ; wire, as in the flow/dwa.sdc load
+Cd3 d3 0 10f ; wire, as in the flow/dwa.sdc load
+Cd4 d4 0 10f ; wire, as in the flow/dwa.sdc load
+Cd5 d5 0 10f ; wire, as in the flow/dwa.sdc load
+Cd6 d6 0 10f ; wire, as in the flow/dwa.sdc load
+Cd7 d7 0 10f ; wire, as in the flow/dwa.sdc load
 Xdriver0 d0 ph2d pos_en0 pos_enb0 neg_en0 neg_enb0 vdd 0 dac_driver
 Xdriver1 d1 ph2d pos_en1 pos_enb1 neg_en1 neg_enb1 vdd 0 dac_driver
 Xdriver2 d2 ph2d pos_en2 pos_enb2 neg_en2 neg_enb2 vdd 0 dac_driver

@@ -1,6 +1,7 @@
 """Delay from the falling edge of ph1d to the last DWA output edge, and the nonoverlap gap."""
 
 import os
+import re
 import sys
 
 from .edges import crossings
@@ -13,6 +14,10 @@ UNITS = 8
 COLUMNS = ["time", "vdd", "ph1d", "ph2"] + [f"d{unit}" for unit in range(UNITS)]
 DRIVER_LINES = ["pos_en0", "pos_enb0", "neg_en0", "neg_enb0"]
 RECORDS = (("", "dwa_path_1m.dat"), ("_1uv", "dwa_path_1u.dat"))
+LOG = "run.log"
+LAG_WARNING = "XSPICE time is behind vtime:"
+RUN_DONE = "No. of Data Rows"
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
 class PathError(Exception):
@@ -51,11 +56,14 @@ def cycle_timing(table, skip=SKIP_CYCLES, count=MEASURED_CYCLES, period=PERIOD):
     return cycles
 
 
-def summarise(cycles):
-    """Worst path and smallest gap in ns, and the number of cycles whose d settled after ph2 rose."""
-    path = max(last - fall for fall, latch, last in cycles) * 1e9
+def summarise(cycles, lag=0.0):
+    """Worst path and smallest gap in ns, and the number of cycles whose d settled after ph2 rose.
+
+    lag, in seconds, is added to every d edge.
+    """
+    path = (max(last - fall for fall, latch, last in cycles) + lag) * 1e9
     gap = min(latch - fall for fall, latch, last in cycles) * 1e9
-    late = sum(1 for fall, latch, last in cycles if last > latch)
+    late = sum(1 for fall, latch, last in cycles if last + lag > latch)
     return path, gap, late
 
 
@@ -84,13 +92,48 @@ def slowest_edge(table, lines, start):
     return slowest
 
 
+def cosim_lag(text, runs=len(RECORDS)):
+    """Largest lead of the d_cosim logic over the analog time, in ns, from an ngspice log.
+
+    The logic cannot step back when the solver rejects a step, so an input edge inside that
+    lead reaches it late. A log without the warning has no lead, but it must show every
+    transient run finished.
+    """
+    lines = text.splitlines()
+    finished = sum(1 for line in lines if RUN_DONE in line)
+    if finished != runs:
+        raise PathError(f"the log shows {finished} finished transient runs, {runs} expected")
+    lag = 0.0
+    for number, line in enumerate(lines):
+        if LAG_WARNING not in line:
+            continue
+        pair = lines[number + 1:number + 3]
+        analog = re.fullmatch(rf"\s*XSPICE\s+({NUMBER})\s*", pair[0]) if pair else None
+        logic = re.fullmatch(rf"\s*Cosim\s+({NUMBER})\s*", pair[1]) if len(pair) > 1 else None
+        if not analog or not logic:
+            raise PathError(f"log line {number + 1}: the lag warning lacks its XSPICE and Cosim times")
+        lead = (float(logic.group(1)) - float(analog.group(1))) * 1e9
+        if not lead >= 0:
+            raise PathError(f"log line {number + 1}: a logic lead of {lead:.4g} ns")
+        lag = max(lag, lead)
+    return lag
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     lines = []
     try:
+        try:
+            with open(os.path.join(folder, LOG)) as handle:
+                lag = cosim_lag(handle.read())
+        except OSError as error:
+            raise PathError(f"cannot read the ngspice log {LOG} ({error.strerror})") from error
+        lines.append(f"cosim_lag_ps = {lag * 1e3:.3f}")
+
+        # The recorded d edges are uncertain by the logic lead, so the path carries it as margin.
         for suffix, name in RECORDS:
             table = read_table(os.path.join(folder, name), COLUMNS)
-            path, gap, late = summarise(cycle_timing(table))
+            path, gap, late = summarise(cycle_timing(table), lag * 1e-9)
             lines.append(f"path{suffix}_ns = {path:.4f}")
             lines.append(f"late_cycles{suffix} = {late}")
             if not suffix:

@@ -32,8 +32,6 @@ XMcp topp ph1 vcmi vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps
 XMcn topn ph1 vcmi vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; 0.8 pF to VCMI, 0.1 ns
 XMsp topp ph2 sump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; about 150 ohm, small beside the OTA time constant
 XMsn topn ph2 sumn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; about 150 ohm, small beside the OTA time constant
-Cw_topp topp vss 10f ; wire
-Cw_topn topn vss 10f ; wire
 .ends cdac1
 
 .subckt cdac1_unit top vin vrefp vrefn gp gn ph1d ph1db vdd vss
@@ -42,5 +40,4 @@ XMin bot ph1d vin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=
 XMip bot ph1db vin vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; input sampling, upper half of the range
 XMrp bot gp vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; vrefp is at least 1.3 V, pfet alone
 XMrn bot gn vrefn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; vrefn is at most 0.5 V, nfet alone
-Cw_bot bot vss 2f ; wire
 .ends cdac1_unit

@@ -33,20 +33,24 @@ Addelay7 dl7 dd7 dwa_latch
 Adbridge [dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7] [do0 do1 do2 do3 do4 do5 do6 do7] dwa_drive
 
 * OUTPUT RESISTANCE
-* The last gate's drive is kept as a resistor, because the ideal bridge output on a bare
-* driver gate stalls the transient solver at clock edges.
-Rout0 do0 d0 1k
-Rout1 do1 d1 1k
-Rout2 do2 d2 1k
-Rout3 do3 d3 1k
-Rout4 do4 d4 1k
-Rout5 do5 d5 1k
-Rout6 do6 d6 1k
-Rout7 do7 d7 1k
+* The ideal bridge output on a bare driver gate stalls the transient solver at clock edges,
+* so it drives through a resistor. The bridge ramp is already the Liberty edge at the driver
+* load, so the resistor is kept small (2.6 ps into 26 fF) to avoid slowing it a second time.
+Rout0 do0 d0 100
+Rout1 do1 d1 100
+Rout2 do2 d2 100
+Rout3 do3 d3 100
+Rout4 do4 d4 100
+Rout5 do5 d5 100
+Rout6 do6 d6 100
+Rout7 do7 d7 100
 
 .model dwa_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model dwa_shifter d_buffer rise_delay={dwa_q_delay} fall_delay={dwa_q_delay}
 .model dwa_logic d_cosim simulation="$ROOT/build/dwa/dwa_cosim.so" delay=1p
-.model dwa_latch d_buffer rise_delay={dwa_d_delay} fall_delay={dwa_d_delay}
-.model dwa_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.15n t_fall=0.15n
+
+* The bridge starts its ramp at the event, while STA times d to the middle of the edge, so
+* the latch delay gives back half a ramp.
+.model dwa_latch d_buffer rise_delay={dwa_d_delay - dwa_d_edge/2} fall_delay={dwa_d_delay - dwa_d_edge/2}
+.model dwa_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={dwa_d_edge} t_fall={dwa_d_edge}
 .ends dwa

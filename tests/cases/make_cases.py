@@ -43,13 +43,18 @@ def write(name, lines):
         handle.write("\n".join(lines) + "\n")
 
 
-def array_record(extra):
-    """Currents at 1 MHz for 100 fF units; extra maps (side, unit) to added (to_sump, to_sumn) in fF."""
+def array_record(extra, unit_ff=100.0, sampling_ff=None):
+    """Currents at 1 MHz; extra maps (side, unit) to added (to_sump, to_sumn) in fF.
+
+    The unit "cs" is a sampling capacitor, written only when sampling_ff is given.
+    """
     omega = 2 * 3.141592653589793 * 1e6
+    labels = list(range(8)) + (["cs"] if sampling_ff else [])
     lines = ["side unit frequency i_sump i_sumn"]
     for side in ("p", "n"):
-        for unit in range(8):
-            to_p, to_n = (100.0, 0.0) if side == "p" else (0.0, 100.0)
+        for unit in labels:
+            nominal = sampling_ff if unit == "cs" else unit_ff
+            to_p, to_n = (nominal, 0.0) if side == "p" else (0.0, nominal)
             add_p, add_n = extra.get((side, unit), (0.0, 0.0))
             lines.append(f"{side} {unit} 1e6 {omega * (to_p + add_p) * 1e-15:.9e} {omega * (to_n + add_n) * 1e-15:.9e}")
     return lines
@@ -115,6 +120,17 @@ if __name__ == "__main__":
 
     # header without the frequency column
     write("array_bad_header.dat", ["side unit i_sump i_sumn", "p 0 1 2"])
+
+    # a current with a letter in place of its exponent mark, and a unit written twice
+    garbled = array_record({})
+    garbled[5] = garbled[5].replace("e-", "x-", 1)
+    write("array_garbled.dat", garbled)
+    write("array_twice.dat", array_record({}) + [array_record({})[3]])
+
+    # second array: 25 fF units and 400 fF sampling capacitors, both sides off nominal
+    known = {("p", 2): (0.05, 0.0), ("n", 5): (0.0, -0.03), ("p", "cs"): (0.8, 0.0), ("n", "cs"): (0.0, -0.4)}
+    write("array_second.dat", array_record(known, unit_ff=25.0, sampling_ff=400.0))
+    write("array_second_no_sampling.dat", array_record(known, unit_ff=25.0))
 
     # settling: 0.5 V step with a 7 ns time constant, rising and falling, then a short last pulse
     write("settle_rise.dat", settle_record(0.5, 7e-9, 1e-6))

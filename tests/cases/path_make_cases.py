@@ -56,6 +56,21 @@ def record(cycles, gaps, paths):
     return rows
 
 
+def log(leads, runs=2, cut=False):
+    """An ngspice log of runs transient runs, each with one lag warning per lead (in s) listed for it."""
+    rows = ["Note: Compatibility modes selected: hs a", "Circuit: * run at tt, 1.8 v, 27 c"]
+    for run in range(runs):
+        rows += ["Reducing trtol to 1 for xspice 'A' devices", "Initial Transient Solution"]
+        for number, lead in enumerate(leads[run] if run < len(leads) else []):
+            analog = (number + 1) * PERIOD + PH1D_RISE
+            rows += ["", "Instance: a.xdwa.alogic   Message: XSPICE time is behind vtime:",
+                     f"XSPICE {analog:.16g}", f"Cosim  {analog + lead:.16g}"]
+        rows.append("No. of Data Rows : 144170")
+    if cut:
+        rows += ["Instance: a.xdwa.alogic   Message: XSPICE time is behind vtime:", "XSPICE 1.5e-07"]
+    return rows
+
+
 def write(name, rows):
     with open(os.path.join(HERE, name), "w") as handle:
         handle.write("\n".join(rows) + "\n")
@@ -73,6 +88,15 @@ def main():
     garbled = list(full)
     garbled[150] = garbled[150].replace("e", "x", 2)
     write("path_garbled.dat", garbled)
+
+    write("path_clean.log", log([[], []]))
+    write("path_lag_first.log", log([[0.3e-9, 0.12e-9], [0.05e-9]]))
+    write("path_lag_last.log", log([[0.05e-9], [0.12e-9, 0.3e-9]]))
+    write("path_lag_one_run.log", log([[0.3e-9]], runs=1))
+    write("path_lag_cut.log", log([[0.3e-9], []], cut=True))
+    garbled = log([[0.3e-9], []])
+    garbled[garbled.index(next(row for row in garbled if row.startswith("Cosim")))] = "Cosim  1.5x-07"
+    write("path_lag_garbled.log", garbled)
 
 
 if __name__ == "__main__":
