@@ -3,19 +3,21 @@ PYTHON ?= python3
 
 .PHONY: all typical test signoff tables cpu clean
 
-all: dwa
+all: dwa layout
 
 include mk/dwa.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # MAIN RUN
-typical: dwa
+typical: dwa layout
 	signoff sim $(SIGNOFF_CONFIG) dc --corner tt
 
 test: dwa
 	$(PYTHON) -m pytest -q tests
 
-signoff: dwa
+signoff: dwa layout
+	signoff run signoff/cdac1.toml
 	signoff run $(SIGNOFF_CONFIG)
 	cat signoff/pending
 
@@ -23,7 +25,7 @@ tables:
 	$(PYTHON) tables/sweep.py
 
 # CPU TIME OF THE WHOLE RUNS
-cpu: dwa
+cpu: dwa layout
 	signoff sim $(SIGNOFF_CONFIG) dc --corner tt > build/cpu_dc.log
 	signoff sim $(SIGNOFF_CONFIG) startup --corner tt > build/cpu_startup.log
 	$(PYTHON) -m measure.cpu build/signoff/robsig.sim.dc/spec/dc/tt/run.log build/signoff/robsig.sim.startup/spec/startup/tt/run.log

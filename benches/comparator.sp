@@ -16,8 +16,22 @@ Rref_low ref_low_src ref_low 25
 Cref_low ref_low 0 100p
 
 * CLOCK
-Vclk clk_src 0 pulse({vdd} 0 {period/2} 0.2n 0.2n {period/2-0.2n} {period})
+* The clock generator makes the phases, so the sampling, release and reset edges are the
+* loop's. CLK is high for the sampling half and the comparators fire on the ph1d fall.
+Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
 Rclk clk_src clk 50
+Cclk clk 0 50f ; pad and wire
+Ibias ib 0 10u
+Rbias ib 0 1meg
+Xclkgen clk ib ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd 0 clkgen
+Cph1 ph1 0 0.3p ; switch gates
+Cph1b ph1b 0 0.3p
+Cph1d ph1d 0 0.3p
+Cph1db ph1db 0 0.3p
+Cph2 ph2 0 0.3p
+Cph2b ph2b 0 0.3p
+Cph2d ph2d 0 0.1p
+Cph2db ph2db 0 0.1p
 
 * INPUT
 * written by the control block, one value a cycle
@@ -25,19 +39,21 @@ Vinp inp_src cm pwl(0 0 1u 0)
 Vinn inn_src cm pwl(0 0 1u 0)
 Rinp inp_src inp 50
 Rinn inn_src inn 50
+Cinp inp 0 0.5p ; second integrator output
+Cinn inn 0 0.5p ; second integrator output
 
 * COMPARATORS
 * thresholds of 0 and +/-437.5 mV, the middle and outer comparators of the quantizer
-Xmiddle inp inn ref_mid ref_mid clk q_middle qb_middle vdd 0 comparator
-Xupper inp inn ref_high ref_low clk q_upper qb_upper vdd 0 comparator
-Xlower inp inn ref_low ref_high clk q_lower qb_lower vdd 0 comparator
+Xmiddle inp inn ref_mid ref_mid ref_mid ph1 ph1b ph2 ph2b ph2d ph2db ph1d phr q_middle qb_middle vdd 0 comparator
+Xupper inp inn ref_high ref_low ref_mid ph1 ph1b ph2 ph2b ph2d ph2db ph1d phr q_upper qb_upper vdd 0 comparator
+Xlower inp inn ref_low ref_high ref_mid ph1 ph1b ph2 ph2b ph2d ph2db ph1d phr q_lower qb_lower vdd 0 comparator
 Cq_middle q_middle 0 10f ; logic pins
 Cq_upper q_upper 0 10f ; logic pins
 Cq_lower q_lower 0 10f ; logic pins
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(q_middle) v(q_upper) v(q_lower)
+save v(vdd) v(ph1d) v(q_middle) v(q_upper) v(q_lower)
 let period = 156.25e-9
 let regen_1mv_ns = -1
 let regen_1uv_ns = -1
@@ -78,7 +94,7 @@ foreach overdrive 1e-3 1e-6
     let start = cycle * period
     let t_clock = -1
     let t_q = -1
-    meas tran t_clock when v(clk)=$&half fall=1 td=$&start
+    meas tran t_clock when v(ph1d)=$&half fall=1 td=$&start
     if t_clock < 0
       echo "ERROR: no clock fall in cycle $&cycle"
       quit 1

@@ -14,7 +14,7 @@ Rclk clk_src clk 50
 Cclk clk 0 50f ; pad and wire
 Ibias ib 0 10u
 Rbias ib 0 1meg
-Xclkgen clk ib ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 clkgen
+Xclkgen clk ib ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd 0 clkgen
 
 * SWITCH GATE LOADS
 Cph1 ph1 0 0.3p
@@ -25,6 +25,7 @@ Cph2 ph2 0 0.3p
 Cph2b ph2b 0 0.3p
 Cph2d ph2d 0 0.1p
 Cph2db ph2db 0 0.1p
+Cphr phr 0 0.15p
 
 * REFERENCES
 Vcm vcm 0 {vdd/2}
@@ -32,6 +33,9 @@ Rrefp vcm refp 25
 Crefp refp 0 100p
 Rrefn vcm refn 25
 Crefn refn 0 100p
+Vclear vclear_src 0 {vdd/2}
+Rclear vclear_src vclear 25
+Cclear vclear 0 100p
 
 * INPUT
 * The overdrive flips sign every cycle, mid sampling phase, so q4 toggles at every decision.
@@ -46,7 +50,7 @@ Cinn inn 0 0.5p ; second integrator output
 * It decides q4 while q0 to q3 are held high and q5 to q7 low, so the code alternates
 * between 4 and 5 and the pointer advances by 9 every two cycles. The decided bit then
 * lands on every d line, rising on even cycles and falling on odd ones, within 16 cycles.
-Xcomparator inp inn refp refn ph1d q4 q4b vdd 0 comparator
+Xcomparator inp inn refp refn vclear ph1 ph1b ph2 ph2b ph2d ph2db ph1d phr q4 q4b vdd 0 comparator
 Cq4 q4 0 10f ; logic pins
 
 * DWA LOGIC

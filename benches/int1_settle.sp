@@ -37,7 +37,7 @@ Vclk clk_src 0 pwl(0 0 0.2n {vdd}
 + {8*period+period/2} {vdd} {8*period+period/2+0.2n} 0 {8*period+period/2+hold} 0
 + {8*period+period/2+hold+0.2n} {vdd})
 Rclk clk_src clk 50
-Xclkgen clk ibclk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd 0 clkgen
+Xclkgen clk ibclk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd 0 clkgen
 
 * INPUT AND CODE
 * Zero input and code 4 until the last cycle, then +1 FS against code 0, a 0.5 V step of v1.

@@ -8,7 +8,7 @@ Vhigh high 0 {vdd}
 Vss vss 0 0
 
 * INTEGRATE PHASE
-* ph2 high: Cs2 and the DAC units on the summing nodes, comparators evaluated
+* ph2 high: Cs2 and the DAC units on the summing nodes, comparator plates released
 Iib_i vdd ibias_i 10u
 Rib_i vdd ibias_i 1meg
 Xbias_i ibias_i vdd ib_i vdd spare_i ref_i vdd vss bias
@@ -30,26 +30,43 @@ Cpn_i sumn_i 0 50f
 Cwp_i outp_i 0 15f
 Cwn_i outn_i 0 15f
 
-* Eight comparator signal inputs a side, evaluated, with the tail on and the drains low
-Xqp0_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp1_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp2_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp3_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp4_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp5_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp6_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp7_i vss outp_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn0_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn1_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn2_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn3_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn4_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn5_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn6_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn7_i vss outn_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* Eight comparator plates a side, released from v2 while int2 integrates, so only the
+* junctions of their open input switches load the output
+Xqnp0_i outp_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpp0_i outp_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnp1_i outp_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpp1_i outp_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnp2_i outp_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpp2_i outp_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnp3_i outp_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpp3_i outp_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnp4_i outp_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpp4_i outp_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnp5_i outp_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpp5_i outp_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnp6_i outp_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpp6_i outp_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnp7_i outp_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpp7_i outp_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnn0_i outn_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpn0_i outn_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnn1_i outn_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpn1_i outn_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnn2_i outn_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpn2_i outn_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnn3_i outn_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpn3_i outn_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnn4_i outn_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpn4_i outn_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnn5_i outn_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpn5_i outn_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnn6_i outn_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpn6_i outn_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqnn7_i outn_i vss vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xqpn7_i outn_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * SAMPLING PHASE
-* ph1 high: Cs2 and the DAC units off the summing nodes, comparators in reset
+* ph1 high: Cs2 and the DAC units off the summing nodes, comparator plates on v2
 Iib_s vdd ibias_s 10u
 Rib_s vdd ibias_s 1meg
 Xbias_s ibias_s vdd ib_s vdd spare_s ref_s vdd vss bias
@@ -67,24 +84,105 @@ Cpn_s sumn_s 0 50f
 Cwp_s outp_s 0 15f
 Cwn_s outn_s 0 15f
 
-* In reset the drains are precharged and the floating tail sits about a threshold below
-* the inputs, so the sources are held at VCMI, the lighter gate load in this phase.
-Xqp0_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp1_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp2_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp3_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp4_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp5_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp6_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqp7_s vdd outp_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn0_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn1_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn2_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn3_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn4_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn5_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn6_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
-Xqn7_s vdd outn_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* Eight comparator plates a side follow v2 through their input switches, each a 400 fF
+* capacitor onto a floating gate that carries 100 fF to ground and the input device in
+* reset, drain precharged and tail off; 1 Gohm gives each gate its DC point at VCM
+Xsnp0_s outp_s vdd plp0_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspp0_s outp_s vss plp0_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsp0_s gp0_s plp0_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChp0_s gp0_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgp0_s vdd gp0_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgp0_s gp0_s vcm 1g
+Xsnp1_s outp_s vdd plp1_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspp1_s outp_s vss plp1_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsp1_s gp1_s plp1_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChp1_s gp1_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgp1_s vdd gp1_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgp1_s gp1_s vcm 1g
+Xsnp2_s outp_s vdd plp2_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspp2_s outp_s vss plp2_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsp2_s gp2_s plp2_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChp2_s gp2_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgp2_s vdd gp2_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgp2_s gp2_s vcm 1g
+Xsnp3_s outp_s vdd plp3_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspp3_s outp_s vss plp3_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsp3_s gp3_s plp3_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChp3_s gp3_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgp3_s vdd gp3_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgp3_s gp3_s vcm 1g
+Xsnp4_s outp_s vdd plp4_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspp4_s outp_s vss plp4_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsp4_s gp4_s plp4_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChp4_s gp4_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgp4_s vdd gp4_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgp4_s gp4_s vcm 1g
+Xsnp5_s outp_s vdd plp5_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspp5_s outp_s vss plp5_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsp5_s gp5_s plp5_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChp5_s gp5_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgp5_s vdd gp5_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgp5_s gp5_s vcm 1g
+Xsnp6_s outp_s vdd plp6_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspp6_s outp_s vss plp6_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsp6_s gp6_s plp6_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChp6_s gp6_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgp6_s vdd gp6_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgp6_s gp6_s vcm 1g
+Xsnp7_s outp_s vdd plp7_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspp7_s outp_s vss plp7_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsp7_s gp7_s plp7_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChp7_s gp7_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgp7_s vdd gp7_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgp7_s gp7_s vcm 1g
+Xsnn0_s outn_s vdd pln0_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspn0_s outn_s vss pln0_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsn0_s gn0_s pln0_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChn0_s gn0_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgn0_s vdd gn0_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgn0_s gn0_s vcm 1g
+Xsnn1_s outn_s vdd pln1_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspn1_s outn_s vss pln1_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsn1_s gn1_s pln1_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChn1_s gn1_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgn1_s vdd gn1_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgn1_s gn1_s vcm 1g
+Xsnn2_s outn_s vdd pln2_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspn2_s outn_s vss pln2_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsn2_s gn2_s pln2_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChn2_s gn2_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgn2_s vdd gn2_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgn2_s gn2_s vcm 1g
+Xsnn3_s outn_s vdd pln3_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspn3_s outn_s vss pln3_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsn3_s gn3_s pln3_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChn3_s gn3_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgn3_s vdd gn3_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgn3_s gn3_s vcm 1g
+Xsnn4_s outn_s vdd pln4_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspn4_s outn_s vss pln4_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsn4_s gn4_s pln4_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChn4_s gn4_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgn4_s vdd gn4_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgn4_s gn4_s vcm 1g
+Xsnn5_s outn_s vdd pln5_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspn5_s outn_s vss pln5_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsn5_s gn5_s pln5_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChn5_s gn5_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgn5_s vdd gn5_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgn5_s gn5_s vcm 1g
+Xsnn6_s outn_s vdd pln6_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspn6_s outn_s vss pln6_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsn6_s gn6_s pln6_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChn6_s gn6_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgn6_s vdd gn6_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgn6_s gn6_s vcm 1g
+Xsnn7_s outn_s vdd pln7_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xspn7_s outn_s vss pln7_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCsn7_s gn7_s pln7_s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+XChn7_s gn7_s vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xgn7_s vdd gn7_s vcmi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+Rgn7_s gn7_s vcm 1g
 
 * LOOP PROBES
 * Voltage probes sit between each OTA output and its load, current probes inject on the load side

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading it against the specification and
 working concrete cases by hand and with behavioural Python models of the loop equations.
 No circuit was simulated in that review. A second reading of the plan later added the
-cases C1 and C2. Each case below is kept with its fix and the run or test that covers it.
+cases C1 and C2. The first circuit was then read as netlists and waveforms, and the plan for
+the model, the logic flow and the drawn array was read against it, which added R9 to R16.
+Each case below is kept with its fix and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +98,78 @@ cases C1 and C2. Each case below is kept with its fix and the run or test that c
      - array_ac holds both summing nodes and defines each unit's capacitance as the current
        into its own side minus the current into the opposite side.
      - array_match, and the tests of the array measurement with a coupled unit.
+   * - R9
+     - OTA2's integrate-phase loop crossed unity near 8 MHz with the eight comparators' gates
+       (about 166 fF a side) as load, so int2 settled to only 3 to 4% in 60 ns, a residue
+       that depends on the step and that a model with one settling figure a phase cannot
+       carry.
+     - serious
+     - The sampled quantizer takes the comparators off v2 while int2 integrates, OTA2 runs
+       at OTA1's currents with a smaller input pair, and the bottom-plate switches of Cs2 are
+       four times wider.
+     - int2_settle (1 V step, quantizer as load) at slow at -40 and 85 C (own row
+       int2_settle) and at every corner (own row int2_settle_all), at most 0.1%.
+   * - R10
+     - Inside the loop each decision pulled v2's common mode from 0.90 to 0.43 V and cut its
+       differential value by 31%, because the signal pairs drew their channel charge from v2.
+       The quantizer's gain in the loop was about 0.2 and a -6 dBFS sine gave 47 dB SNDR.
+     - serious
+     - Each comparator samples v2 on its own 100 fF capacitors, whose plates hold the ladder
+       taps while int2 integrates and are released before the latch fires, so no kick
+       reaches v2. One input pair serves and the tap capacitors are gone. The latch is reset
+       while its gates are cleared, so no decision carries into the next.
+     - The dc run's in-loop threshold figure at every corner (own row inloop_thresholds, at
+       most LSB/4), the quantizer driven by int2 (own rows quantizer_thresholds and
+       quantizer_spread), and the comparator bench's range check.
+   * - R11
+     - Each model run reruns its block decks; a quantizer deck of 19 bisection passes makes a
+       model run take at least 4 CPU minutes and CI overruns its 30 minutes.
+     - serious
+     - Short block decks (the threshold search makes at most 12 steps a comparator with
+       KLU), the model compiled once in the build, one model run timed and held to 2 CPU
+       minutes, and the model fault aimed at a row without samples.
+     - The model bench and ``make cpu`` on it, not built yet (pending model).
+   * - R12
+     - The thresholds came from a quantizer driven through 50 ohm, where the kick dies at
+       once, while the loop's v2 carries the kick, and the accumulated-code agreement row
+       cannot see a wrong threshold.
+     - serious
+     - The quantizer bench drives the comparators from int2 itself. OTA2's gain sweep is to
+       reach past +/-0.35 V a side, and the agree run gets own rows on the decisions and on
+       the replayed integrator states.
+     - The quantizer bench (driven by int2) now. The wider sweep and the agree bench's own
+       rows come with the model and are not built yet (pending model and model_agreement).
+   * - R13
+     - The DWA path was timed into 10 fF with 0.15 ns bridge edges, while each d line drives
+       a dac_driver and its wire, about 27 fF, and the 1 uV path came near 5 ns with the
+       d_cosim lag.
+     - serious
+     - The SDC loads each d port with 26 fF (16 fF of driver pin, charge over swing at
+       ff, 1.98 V, 85 C, and 10 fF of wire) and the ports stay unbuffered. The bridge edge is
+       the Liberty output transition at that load, the latch delay gives back half of it,
+       and the largest d_cosim lag of each run is added to the path figures.
+     - dwa_path at 1 mV and 1 uV at every corner (rows dwa_path and dwa_path_1uv) and the
+       tests of the path measurement.
+   * - R14
+     - The flow bench would rewrite spice/dwa_delays.spice while other benches read it.
+     - serious
+     - The flow writes its delays into its own folder and a [[rebuilt]] entry holds the
+       committed file equal to it.
+     - The flow script and its [[rebuilt]] entry, not built yet (pending dwa_route,
+       dwa_setup and dwa_hold).
+   * - R15
+     - The plan sized unit mismatch from an older MIM model (0.40% a unit); the combined
+       library that is simulated gives about 0.07%.
+     - minor
+     - The spread rows are sized from the simulated library.
+     - array_spread (cdac1, at most 0.11%) and array2_spread (cdac2, at most 0.22%), five
+       samples at every corner.
+   * - R16
+     - The input switch's on-resistance at slow varies from 12.8 kohm at VCM to 2.0 and
+       3.8 kohm at +/-0.35 V, a sampling lag that varies by about 1 ns, an HD3 near
+       -76 dBc for a -3 dBFS sine at 100 kHz, which falls in band only for inputs below
+       33 kHz.
+     - minor
+     - None for the binding rows. The figure goes to the datasheet, and a wider switch is
+       the cure if a mode needs it.
+     - switch_ron at every corner (own row switch_ron).

@@ -1,5 +1,6 @@
-"""Settling error of the first integrator, 60 ns into its integrate phase."""
+"""Settling error of an integrator, 60 ns into its integrate phase."""
 
+import argparse
 import os
 import sys
 
@@ -15,7 +16,7 @@ class SettleError(Exception):
     pass
 
 
-def settling_error(table, vdd, settle_time=SETTLE_TIME):
+def settling_error(table, vdd, settle_time=SETTLE_TIME, output="v1"):
     """Error at settle_time after the last ph2 rise, against the value just before ph2 falls."""
     time = table["time"]
     windows = ph2_windows(time, table["ph2"], vdd)
@@ -25,7 +26,7 @@ def settling_error(table, vdd, settle_time=SETTLE_TIME):
     if fall - rise < 2 * settle_time:
         raise SettleError(f"the last ph2 pulse lasts {(fall - rise) * 1e9:.1f} ns, too short to show the final value")
 
-    output = [p - n for p, n in zip(table["v1p"], table["v1n"])]
+    output = [p - n for p, n in zip(table[f"{output}p"], table[f"{output}n"])]
     start = value_at(time, output, rise)
     final = value_at(time, output, fall - FINAL_GUARD)
     settled = value_at(time, output, rise + settle_time)
@@ -36,12 +37,17 @@ def settling_error(table, vdd, settle_time=SETTLE_TIME):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "int1_settle.dat")
+    parser = argparse.ArgumentParser(prog="measure.settle")
+    parser.add_argument("record", nargs="?")
+    parser.add_argument("--output", choices=["v1", "v2"], default="v1")
+    options = parser.parse_args(argv[1:])
+    bench = f"int{options.output[1]}_settle"
+    path = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.dat")
     try:
-        table = read_table(path, ["time", "ph2", "v1p", "v1n", "vdd"])
-        error, step = settling_error(table, table["vdd"][-1])
+        table = read_table(path, ["time", "ph2", f"{options.output}p", f"{options.output}n", "vdd"])
+        error, step = settling_error(table, table["vdd"][-1], output=options.output)
     except (RecordError, SettleError, ValueError) as error:
-        print(f"int1_settle: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     print(f"step_v = {step:.6f}")
     print(f"error_pct = {error:.6f}")

@@ -9,14 +9,14 @@
 * v1 on ph1d, vcm on ph2d, so the charge moved is Cs2 (v1p - v1n) differentially
 XCsp topp bsp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 ; Cs2 0.4 pF, b2 = 2 with Cf2
 XCsn topn bsn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 ; Cs2 0.4 pF
-XMsip bsp ph1d v1p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; v1 within VCM +/- 0.25 V
-XMsipp bsp ph1db v1p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; mid-rail needs both
-XMsin bsn ph1d v1n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMsinp bsn ph1db v1n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMscp bsp ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; to VCM in the integrate phase
-XMscpp bsp ph2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMscn bsn ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMscnp bsn ph2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMsip bsp ph1d v1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; v1 within VCM +/- 0.25 V, about 3 kohm at slow
+XMsipp bsp ph1db v1p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; mid-rail needs both
+XMsin bsn ph1d v1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMsinp bsn ph1db v1n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMscp bsp ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; to VCM in the integrate phase, 1.3 ns with Cs2 at slow, -40 C
+XMscpp bsp ph2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMscn bsn ph2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMscnp bsn ph2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 Cw_bsp bsp vss 2f ; wire
 Cw_bsn bsn vss 2f ; wire
 

@@ -1,4 +1,4 @@
-.subckt clkgen clk ib ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss
+.subckt clkgen clk ib ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd vss
 
 * INPUT BUFFER
 XMin1n clk_bar clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; light load on the clock pin
@@ -109,5 +109,30 @@ Cw_ph2d_1 ph2d_1 vss 2f ; wire
 Cw_ph2d_2 ph2d_2 vss 2f ; wire
 Cw_ph2d_a ph2d_a vss 10f ; wire
 Cw_ph2d_c ph2d_c vss 10f ; wire
+
+* COMPARATOR RESET PHASE
+* phr = ph2 or clk, with the ph2 edge taken after ph2d and three slow stages, so the
+* comparators reset about 2 ns after ph2 has closed their SR latches and cleared their gates.
+* clk_bar falls before ph2 does, so phr has no low gap around the ph2 fall.
+XMphr1n phr_1 ph2d_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; slow stage
+XMphr1p phr_1 ph2d_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; slow stage
+XMphr2n phr_2 phr_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; slow stage
+XMphr2p phr_2 phr_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; slow stage
+XMphr3n phr_3 phr_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; slow stage
+XMphr3p phr_3 phr_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; slow stage
+XMphr4n1 phr_on phr_3 phr_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series pair
+XMphr4n2 phr_stack clk_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series pair
+XMphr4p1 phr_on phr_3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; as the taper
+XMphr4p2 phr_on clk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; as the taper
+XMphr5n phr_a phr_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; taper
+XMphr5p phr_a phr_on vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 as=0.725 ad=0.725 ps=5.58 pd=5.58 ; taper
+XMphr6n phr phr_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; eight evaluate gates, 0.15 pF
+XMphr6p phr phr_a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 as=2.175 ad=2.175 ps=15.58 pd=15.58 ; eight evaluate gates, 0.15 pF
+Cw_phr_1 phr_1 vss 2f ; wire
+Cw_phr_2 phr_2 vss 2f ; wire
+Cw_phr_3 phr_3 vss 2f ; wire
+Cw_phr_on phr_on vss 2f ; wire
+Cw_phr_stack phr_stack vss 2f ; wire
+Cw_phr_a phr_a vss 10f ; wire
 
 .ends clkgen

@@ -3,7 +3,7 @@
 
 * BIAS AND CLOCKS
 Xbias ibias ib1 ib2 ibclk ic1 ic2 vdd vss bias
-Xclkgen clk ibclk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss clkgen
+Xclkgen clk ibclk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd vss clkgen
 
 * INTEGRATORS
 Xint1 vinp vinn vrefp vrefn vcmi vcm v1p v1n ib1 ic1 ph1 ph1b ph1d ph1db ph2 ph2b
@@ -20,7 +20,8 @@ Xint2 v1p v1n vcm vrefp vrefn vcmi v2p v2n ib2 ic2 ph1 ph1b ph1d ph1db ph2 ph2b 
 + vdd vss int2
 
 * QUANTIZER AND DWA
-Xquant v2p v2n vrefp vrefn ph1d q0 q1 q2 q3 q4 q5 q6 q7 vdd vss quantizer
+Xquant v2p v2n vrefp vrefn vcm ph1 ph1b ph2 ph2b ph2d ph2db ph1d phr
++ q0 q1 q2 q3 q4 q5 q6 q7 vdd vss quantizer
 Xdwa q0 q1 q2 q3 q4 q5 q6 q7 ph1d ph2 rst_n dwa_en d0 d1 d2 d3 d4 d5 d6 d7 vdd vss dwa
 
 * DAC DRIVERS
@@ -42,6 +43,7 @@ Cw_ph2 ph2 vss 10f ; wire
 Cw_ph2b ph2b vss 10f ; wire
 Cw_ph2d ph2d vss 10f ; wire
 Cw_ph2db ph2db vss 10f ; wire
+Cw_phr phr vss 10f ; wire
 Cw_pos_en0 pos_en0 vss 10f ; wire
 Cw_pos_enb0 pos_enb0 vss 10f ; wire
 Cw_neg_en0 neg_en0 vss 10f ; wire

@@ -32,6 +32,17 @@ def test_short_pulse_fails():
         settle_case("settle_short.dat")
 
 
+def test_settle_of_second_integrator_reads_v2(capsys):
+    assert settle.main(["settle", os.path.join(CASES, "settle_rise.dat"), "--output", "v2"]) == 1
+    assert "lacks v2p, v2n" in capsys.readouterr().err
+
+
+def test_settle_main_prints_figures(capsys):
+    assert settle.main(["settle", os.path.join(CASES, "settle_rise.dat")]) == 0
+    out = capsys.readouterr().out
+    assert "error_pct = 0.0192" in out
+
+
 def test_settle_main_reports_missing_record(capsys):
     assert settle.main(["settle", os.path.join(CASES, "no_such_record.dat")]) == 1
     assert "cannot read" in capsys.readouterr().err

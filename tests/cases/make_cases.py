@@ -19,22 +19,28 @@ def levels(count):
     return [VDD if unit < count else 0.0 for unit in range(8)]
 
 
-def dc_record(cycles):
-    """ph2 high in the second half of each cycle; d holds the cycle's code in ph2 and another code in ph1."""
+def dc_record(cycles, outside=None):
+    """ph1 high in the first half and ph2 in the second half of each cycle; d holds the cycle's
+    code in ph2 and another code in ph1. v2 sits in the middle of the code's bin, except in the
+    cycles that outside maps to a v2 of their own."""
+    outside = outside or {}
     rows = []
     step = PERIOD / 8
     for cycle in range(cycles):
+        code = code_pattern(cycle)
+        v2 = outside.get(cycle, (code - 4) * 0.125)
         for k in range(8):
             time = cycle * PERIOD + k * step
+            ph1 = VDD if 0 < k < 4 else 0.0
             ph2 = VDD if 4 < k < 8 else 0.0
-            code = code_pattern(cycle) if k >= 4 else other_pattern(cycle)
+            held = code if k >= 4 else other_pattern(cycle)
             power = 1e-3 if k % 2 == 0 else 3e-3
-            rows.append([time, ph2] + levels(code) + [VDD, power])
+            rows.append([time, ph2] + levels(held) + [VDD, power, ph1, VDD / 2 + v2 / 2, VDD / 2 - v2 / 2])
     return rows
 
 
 def text(rows):
-    header = ["time", "ph2"] + [f"d{unit}" for unit in range(8)] + ["vdd", "ptot"]
+    header = ["time", "ph2"] + [f"d{unit}" for unit in range(8)] + ["vdd", "ptot", "ph1", "v2p", "v2n"]
     return [" ".join(header)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
 
 
@@ -97,6 +103,11 @@ if __name__ == "__main__":
     full = text(dc_record(150))
     write("dc_full.dat", full)
     write("dc_short.dat", text(dc_record(100)))
+
+    # v2 a quarter LSB below the bin of code 5 in cycle 21 and half an LSB above it in cycle 30,
+    # in both orders
+    write("dc_outside_low_first.dat", text(dc_record(150, {21: 0.03125, 30: 0.25})))
+    write("dc_outside_high_first.dat", text(dc_record(150, {21: 0.25, 30: 0.03125})))
 
     # one value with a letter in place of its exponent mark
     garbled = list(full)

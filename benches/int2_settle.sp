@@ -1,0 +1,97 @@
+int2 settling, one integrate phase with the largest DAC step, the quantizer as its load
+.include $ROOT/spice/int2.spice
+.include $ROOT/spice/quantizer.spice
+
+.param period=156.25n cycles=8 hold=500n
+
+* SUPPLY, REFERENCES, BIAS
+Vdd vdd 0 {vdd}
+Vrefp vrefp_src 0 {vdd/2+0.5}
+Rrefp vrefp_src vrefp 25
+Crefp vrefp 0 100p
+Vrefn vrefn_src 0 {vdd/2-0.5}
+Rrefn vrefn_src vrefn 25
+Crefn vrefn 0 100p
+Vcm vcm_src 0 {vdd/2}
+Rcm vcm_src vcm 25
+Ccm vcm 0 100p
+Vcmi vcmi_src 0 0.5
+Rcmi vcmi_src vcmi 25
+Ccmi vcmi 0 100p
+Ibias vdd ibias 10u
+Rbias vdd ibias 1meg
+Xbias ibias ib1 ib2 ibclk ic1 ic2 vdd 0 bias
+Rib1 ib1 vdd 100k ; first OTA's bias diode, absent here
+
+* CLOCK
+* Eight ordinary cycles, then a sampling half and an integrate half of 500 ns, so the
+* final value is read long after the 60 ns point.
+Vclk clk_src 0 pwl(0 0 0.2n {vdd}
++ {0*period+period/2} {vdd} {0*period+period/2+0.2n} 0 {1*period} 0 {1*period+0.2n} {vdd}
++ {1*period+period/2} {vdd} {1*period+period/2+0.2n} 0 {2*period} 0 {2*period+0.2n} {vdd}
++ {2*period+period/2} {vdd} {2*period+period/2+0.2n} 0 {3*period} 0 {3*period+0.2n} {vdd}
++ {3*period+period/2} {vdd} {3*period+period/2+0.2n} 0 {4*period} 0 {4*period+0.2n} {vdd}
++ {4*period+period/2} {vdd} {4*period+period/2+0.2n} 0 {5*period} 0 {5*period+0.2n} {vdd}
++ {5*period+period/2} {vdd} {5*period+period/2+0.2n} 0 {6*period} 0 {6*period+0.2n} {vdd}
++ {6*period+period/2} {vdd} {6*period+period/2+0.2n} 0 {7*period} 0 {7*period+0.2n} {vdd}
++ {7*period+period/2} {vdd} {7*period+period/2+0.2n} 0 {8*period} 0 {8*period+0.2n} {vdd}
++ {8*period+period/2} {vdd} {8*period+period/2+0.2n} 0 {8*period+period/2+hold} 0
++ {8*period+period/2+hold+0.2n} {vdd})
+Rclk clk_src clk 50
+Xclkgen clk ibclk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd 0 clkgen
+Cph1 ph1 0 50f ; first integrator's switch gates
+Cph1b ph1b 0 50f
+Cph1d ph1d 0 50f
+Cph1db ph1db 0 50f
+Cph2 ph2 0 50f
+Cph2b ph2b 0 50f
+
+* FIRST INTEGRATOR OUTPUT
+* v1 rests at zero, so the step is the DAC's alone.
+Rv1p vcm_src v1p 50
+Rv1n vcm_src v1n 50
+
+* CODE
+* Code 4 for seven cycles, code 6 in the eighth (v2 to -0.5 V), then code 0 (v2 to +0.5 V),
+* a 1 V step, the largest that the loop takes with v2 inside +/-0.5 V.
+Vsix six 0 pwl(0 0 {7*period+period/2+2n} 0 {7*period+period/2+2.15n} {vdd}
++ {8*period+period/2+2n} {vdd} {8*period+period/2+2.15n} 0)
+Vfour four 0 pwl(0 {vdd} {8*period+period/2+2n} {vdd} {8*period+period/2+2.15n} 0)
+Xdrive0 four ph2d pos_en0 pos_enb0 neg_en0 neg_enb0 vdd 0 dac_driver
+Xdrive1 four ph2d pos_en1 pos_enb1 neg_en1 neg_enb1 vdd 0 dac_driver
+Xdrive2 four ph2d pos_en2 pos_enb2 neg_en2 neg_enb2 vdd 0 dac_driver
+Xdrive3 four ph2d pos_en3 pos_enb3 neg_en3 neg_enb3 vdd 0 dac_driver
+Xdrive4 six ph2d pos_en4 pos_enb4 neg_en4 neg_enb4 vdd 0 dac_driver
+Xdrive5 six ph2d pos_en5 pos_enb5 neg_en5 neg_enb5 vdd 0 dac_driver
+Xdrive6 0 ph2d pos_en6 pos_enb6 neg_en6 neg_enb6 vdd 0 dac_driver
+Xdrive7 0 ph2d pos_en7 pos_enb7 neg_en7 neg_enb7 vdd 0 dac_driver
+
+* SECOND INTEGRATOR AND ITS LOAD
+Xint2 v1p v1n vcm vrefp vrefn vcmi v2p v2n ib2 ic2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
++ pos_en0 pos_en1 pos_en2 pos_en3 pos_en4 pos_en5 pos_en6 pos_en7
++ pos_enb0 pos_enb1 pos_enb2 pos_enb3 pos_enb4 pos_enb5 pos_enb6 pos_enb7
++ neg_en0 neg_en1 neg_en2 neg_en3 neg_en4 neg_en5 neg_en6 neg_en7
++ neg_enb0 neg_enb1 neg_enb2 neg_enb3 neg_enb4 neg_enb5 neg_enb6 neg_enb7
++ vdd 0 int2
+Xquant v2p v2n vrefp vrefn vcm ph1 ph1b ph2 ph2b ph2d ph2db ph1d phr
++ q0 q1 q2 q3 q4 q5 q6 q7 vdd 0 quantizer
+Cq0 q0 0 10f ; logic pins
+Cq1 q1 0 10f
+Cq2 q2 0 10f
+Cq3 q3 0 10f
+Cq4 q4 0 10f
+Cq5 q5 0 10f
+Cq6 q6 0 10f
+Cq7 q7 0 10f
+
+.save v(ph2) v(v2p) v(v2n) v(vdd)
+.tran 0.1n {8*period+period+hold+20n}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+run
+wrdata int2_settle.dat ph2 v2p v2n vdd
+.endc
+.end

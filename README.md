@@ -8,7 +8,10 @@ corner with mismatch, within 2.5 mW.
 
 Two delaying integrators are built around fully differential folded-cascode OTAs with
 switched-capacitor common-mode feedback. A flash quantizer of eight StrongARM comparators reads
-the second integrator against a res_high_po ladder. Its thermometer code is rotated by the DWA
+the second integrator against a res_high_po ladder. Each comparator stores its two ladder taps
+on its own 400 fF sampling capacitors while the second integrator integrates, then lets the
+capacitors follow v2 in the sampling phase and releases them before it fires, so no decision
+kicks v2 or the other comparators. Its thermometer code is rotated by the DWA
 logic (SystemVerilog, run in ngspice through d_cosim and Verilator) and drives the eight units
 of the first integrator's array, which sample the input in the sampling phase and feed back in
 the integrate phase, and the eight DAC units of the second integrator.
@@ -21,7 +24,7 @@ the integrate phase, and the eight DAC units of the second integrator.
            │                                   │                                             ▼
            └──────── dac_driver x 8 ◄──────────┴───────────── d[7:0] ◄── DWA (rtl/dwa.sv) ◄──┘
                       (ph2d & d)                                         shifter, pointer, latch
- clk ─► clkgen ─► ph1 ph1d ph2 ph2d          ibias ─► bias ─► OTA, CMFB and clock biases
+ clk ─► clkgen ─► ph1 ph1d ph2 ph2d phr      ibias ─► bias ─► OTA, CMFB and clock biases
 ```
 
 The loop is v1[n+1] = v1[n] + 0.25 (u[n] - y[n]), v2[n+1] = v2[n] + 2 v1[n] - y[n],
@@ -30,41 +33,61 @@ in the latched d[7:0], which is the code that was fed back.
 
 ## Results
 
-All figures are from the schematic, in one run of `signoff run signoff/robsig.toml` at the
-three corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V,
-85 C, low R and C). The worst corner is given. No layout is drawn yet and the model is not
-built, so no figure comes from an extracted layout or from the model.
+The figures come from one run of `signoff run signoff/robsig.toml` (kind models) at the three
+corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low
+R and C), and from one run of `signoff run signoff/cdac1.toml` (kind analog) for the drawn array.
+The worst corner is given. Every bench runs the schematic of each block except cdac1, which is
+the array drawn by layout/cdac1.py and extracted by Magic (capacitance only) wherever a bench
+instantiates it: dc, startup, int1_settle and array_ac. The model is not built yet, so no figure
+comes from it.
 
-| row | bench | limit | worst | corner |
-|---|---|---|---|---|
-| DC input at 0.25 FS, mean output, typical | dc | 0.24 to 0.26 FS | 0.250 FS | tt |
-| the same at every corner | dc | 0.23 to 0.27 FS | 0.250 FS | all three |
-| power at 1.8 V, 27 C | dc | at most 2.5 mW | 0.541 mW | tt |
-| start-up, cycles to settled common mode and codes 4 +/- 1 | startup | at most 32 | 15 | all three |
-| OTA1 DC gain with its integrator load | ota1_ac | at least 60 dB | 66.7 dB | fast |
-| OTA1 gain drop over +/-0.25 V a side (own row) | ota1_ac | at most 4 dB | 1.47 dB | slow |
-| OTA1 phase margin, lower of both phases | ota1_ac | at least 60 deg | 76.3 deg | fast |
-| OTA1 common-mode loop phase margin, lower of both phases | ota1_ac | at least 45 deg | 75.1 deg | slow |
-| OTA2 lowest gain over +/-0.3 V a side (own row) | ota2_ac | at least 60 dB | 64.6 dB | fast |
-| OTA2 phase margin, lower of both phases | ota2_ac | at least 60 deg | 79.8 deg | slow |
-| OTA2 common-mode loop phase margin, lower of both phases | ota2_ac | at least 45 deg | 72.3 deg | slow |
-| int1 settling error 60 ns into the integrate phase (schematic array) | int1_settle | at most 0.05% | 0.0184% | slow, 85 C |
-| largest unit deviation of the array (schematic, no routing) | array_ac | at most 0.25% | 0% | all three |
-| DWA path at 1 mV overdrive | dwa_path | at most 5 ns | 3.54 ns | slow |
-| DWA path at 1 uV overdrive (own row) | dwa_path | at most 5 ns | 3.90 ns | slow |
-| non-overlap gap | dwa_path | at least 5 ns | 6.06 ns | fast |
-| integrate phase width (own row) | clkgen | at least 65 ns | 69.4 ns | slow |
-| bottom-plate switch on-resistance, 0.3 to 1.5 V (own row) | switch_ron | at most 20 kohm | 16.8 kohm | slow |
-| comparator, 1 mV resolved (own row) | comparator | at most 1.2 ns | 0.89 ns | slow |
-| quantizer threshold error (own row) | quantizer | at most 2 mV | 74.0 mV, unmet | tt |
+| row | bench | limit | worst | corner | source |
+|---|---|---|---|---|---|
+| DC input at 0.25 FS, mean output, typical | dc | 0.24 to 0.26 FS | 0.252 FS | tt | schematic, extracted cdac1 |
+| the same at every corner | dc | 0.23 to 0.27 FS | 0.252 FS | tt | schematic, extracted cdac1 |
+| power at 1.8 V, 27 C | dc | at most 2.5 mW | 0.742 mW | tt | schematic, extracted cdac1 |
+| v2 outside the decided code's bin (own row) | dc | at most 0.25 LSB | 0.0154 LSB | fast | schematic, extracted cdac1 |
+| start-up, cycles to settled common mode and codes 4 +/- 1 | startup | at most 32 | 16 | slow | schematic, extracted cdac1 |
+| OTA1 DC gain with its integrator load | ota1_ac | at least 60 dB | 66.7 dB | fast | schematic |
+| OTA1 gain drop over +/-0.25 V a side (own row) | ota1_ac | at most 4 dB | 1.47 dB | slow | schematic |
+| OTA1 phase margin, lower of both phases | ota1_ac | at least 60 deg | 76.3 deg | fast | schematic |
+| OTA1 common-mode loop phase margin | ota1_ac | at least 45 deg | 75.1 deg | slow | schematic |
+| OTA2 lowest gain over +/-0.3 V a side (own row) | ota2_ac | at least 60 dB | 65.1 dB | fast | schematic |
+| the same at ff, 1.62 V, 85 C (own row) | ota2_ac | at least 60 dB | 61.2 dB | fast, 1.62 V | schematic |
+| OTA2 phase margin, lower of both phases | ota2_ac | at least 60 deg | 83.9 deg | fast | schematic |
+| OTA2 common-mode loop phase margin | ota2_ac | at least 45 deg | 69.9 deg | slow | schematic |
+| int1 settling error 60 ns into the integrate phase | int1_settle | at most 0.05% | 0.0295% | slow, 85 C | schematic, extracted cdac1 |
+| int2 settling error after a 1 V step, quantizer as load (own rows) | int2_settle | at most 0.1% | 0.0215% | slow, 85 C | schematic |
+| largest unit deviation of the drawn array, routing included | array_ac | at most 0.25% | 0.0059% | fast | extracted cdac1 |
+| cdac1 unit spread, five samples (own row) | array_ac | at most 0.11% | 0.085% | fast | extracted cdac1 |
+| cdac2 unit spread, five samples (own row) | array2_ac | at most 0.22% | 0.179% | fast | schematic |
+| OTA1 input offset, five samples (own row) | ota_offset | within +/-8 mV | -2.42 mV | tt | schematic |
+| OTA2 input offset, five samples (own row) | ota_offset | within +/-45 mV | -5.61 mV | fast | schematic |
+| DWA path at 1 mV overdrive, d_cosim lag included | dwa_path | at most 5 ns | 3.81 ns | slow | schematic |
+| DWA path at 1 uV overdrive (own row) | dwa_path | at most 5 ns | 4.25 ns | slow | schematic |
+| non-overlap gap | dwa_path | at least 5 ns | 6.06 ns | fast | schematic |
+| integrate phase width (own row) | clkgen | at least 65 ns | 69.4 ns | slow | schematic |
+| bottom-plate switch on-resistance, 0.3 to 1.5 V (own row) | switch_ron | at most 20 kohm | 16.8 kohm | slow | schematic |
+| comparator, 1 mV resolved (own row) | comparator | at most 1.2 ns | 1.08 ns | slow | schematic |
+| quantizer threshold error, int2 driving (own row) | quantizer | at most 2 mV | 4.73 mV, unmet | tt | schematic |
+| quantizer threshold error, five samples, mean plus 3 sigma (own row) | quantizer | at most 31.25 mV | 24.7 mV | fast | schematic |
+| cdac1 DRC (Magic full rules and the KLayout deck), LVS and extraction | signoff/cdac1.toml | clean, match | clean, 84 devices match | | drawn cdac1 |
 
-The comparator row was run separately with `signoff sim signoff/robsig.toml comparator` at each
-corner, on the schematic. A whole
-160-cycle run (dc) takes 422 to 452 CPU seconds on one thread at the three corners, within the
-10-minute budget (`make cpu` reads it from the logs).
+The planted fault cascode_bias_slip (signoff/robsig.toml) drops OTA1's gain to about 33 dB and
+is caught by ota1_gain at every corner; layout_coupled_unit (signoff/cdac1.toml) moves one unit
+of the drawn array by 0.33 to 0.44% and is caught by array_match at every corner.
 
-Unmet and unbuilt items are listed in signoff/pending: the quantizer threshold error, the
-model rows, the DWA logic bench, reset test and flow, the drawn array and the planted faults.
+Each block's shortest bench was also run at five corner crossings outside CI (`make
+crossings`). doc/crossings.md has every figure. All rows hold there except the quantizer
+threshold error, which is pending as above.
+
+The dc and startup runs are the whole modulator on transistors with the extracted array and the
+d_cosim DWA logic. `make cpu` gives 7.63 CPU minutes for the 138-cycle dc run at tt and 2.49
+for startup, on one thread, within the 10-minute budget.
+
+Unmet and unbuilt items are listed in signoff/pending: the quantizer threshold error, the model
+rows and the model's own circuit fault, the FFT, the DWA logic bench, reset test and flow with
+its planted fault, and the datasheet.
 
 ## Use
 
@@ -75,14 +98,18 @@ make typical     # builds the DWA logic and runs the whole modulator at typical 
 make test        # builds the DWA logic and runs the tests of the measurement scripts
 ```
 
-`make signoff` runs `signoff run signoff/robsig.toml` and prints the pending list,
-`make cpu` reports the CPU time of the whole-modulator runs from their logs, and
-`make tables` rebuilds the gm/ID and delay tables in tables/.
+`make layout` draws the cdac1 array into build/layout/cdac1.gds (the benches that use cdac1
+simulate its extraction), `make signoff` runs `signoff run` on signoff/cdac1.toml and
+signoff/robsig.toml and prints the pending list, `make cpu` reports the CPU time of the
+whole-modulator runs from their logs, `make crossings` runs the block benches at the corner
+crossings, `make delays` rewrites spice/dwa_delays.spice from OpenSTA, and `make tables`
+rebuilds the gm/ID and delay tables in tables/.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which judges
 every bench against the limits), ngspice 45 with XSPICE and `vlnggen`, Verilator, Yosys and
-OpenSTA (for the DWA delays, `make delays`), GNU make and Python 3.11 with pytest (and NumPy
-for the tables). `.ci/run` installs the Python packages in build/venv.
+OpenSTA (for the DWA delays, `make delays`), Magic, netgen and KLayout (which signoff runs on
+the drawn array), GNU make and Python 3.11 with pytest and gdstk (and NumPy for the tables).
+`.ci/run` installs the Python packages in build/venv.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
 every failing item on the pending list in signoff/pending, which CI prints.
@@ -93,10 +120,12 @@ every failing item on the pending list in signoff/pending, which CI prints.
 |---|---|
 | spice/ | one subcircuit a file: the leaf blocks, the levels int1, int2, quantizer and robsig, and the d_cosim wrapper of the DWA logic |
 | rtl/ | the DWA logic and its d_cosim wrapper |
+| layout/ | the gdstk script that draws the cdac1 array, and the script that plots it |
 | benches/ | ngspice decks, one for each bench of signoff/robsig.toml |
-| measure/ | measurement scripts run after the decks (codes, power, settling, start-up, array, path timing, CPU time) |
+| measure/ | measurement scripts run after the decks (codes, in-loop thresholds, power, settling, start-up, array, path timing, CPU time) |
 | flow/ | the OpenSTA script that writes spice/dwa_delays.spice |
 | tables/ | gm/ID and delay tables and their generator |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
-| tests/ | tests of the measurement scripts, with their inputs in tests/cases/ |
+| signoff/ | the configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the corner-crossing runs, which CI does not run |
+| doc/ | design notes, the design review, the corner crossings and the layout plot |
+| tests/ | tests of the measurement scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -1,7 +1,7 @@
 # Design notes
 
-Failures met on the way to the first circuit, with their cause and fix. Figures are from
-schematic runs of `signoff sim` at the corner named.
+Failures met on the way, with their cause and fix. Figures are from schematic runs of
+`signoff sim` at the corner named, except where the extracted cdac1 array is named.
 
 ## Amplifiers
 - OTA1 first cut gave 57.2 dB at tt against the 60 dB row. The l=0.5 input pair loaded the
@@ -16,10 +16,20 @@ schematic runs of `signoff sim` at the corner named.
 - OTA1 lost 4.2 dB of gain at +/-0.25 V a side at slow, and OTA2 fell to 60.5 dB at +/-0.3 V
   at ss, 1.62 V, 85 C, because the cascodes ran out of headroom. The cascodes now run at a
   gm/ID of 15 to 16 and the PMOS sources at 0.5 uA/um, so they tolerate the smaller drop.
-- OTA2 sees the gates of eight comparators, 166 fF a side while they evaluate, which is about
-  five times the first estimate. Its integrate-phase loop crosses unity near 8 MHz, so int2
-  settles to only 3 to 4% in 60 ns. This is a linear gain error on b2 and c2, which the loop
-  shapes. It is left for the corner work, where the model will take it from the block runs.
+- OTA2 saw the gates of eight comparators, 166 fF a side while they evaluated, and its
+  integrate-phase loop crossed unity near 8 MHz, so int2 settled to only 3 to 4% in 60 ns.
+  With the sampled quantizer inputs the comparators leave v2 while int2 integrates, and the
+  loop crossed unity at 13 MHz. The int2_settle bench (1 V step, quantizer as load) then gave
+  0.9% at tt and 3.2% at slow, 85 C. OTA2 now runs at OTA1's currents (60 uA tail) with a
+  smaller input pair, which gives 33 MHz at tt and 0.046 to 0.17% in the same bench.
+- The remaining 0.17% at slow, -40 C settled with a 10 ns time constant, against the 4 ns that
+  the OTA2 loop alone gives. The bottom-plate switches of Cs2 (nfet w=1, pfet w=2) have about
+  13 kohm at VCM there, a 5 ns pole in series with 0.4 pF. They are now four times wider, and
+  int2_settle gives 0.002 to 0.009% at slow.
+- At the corner crossing ff, 1.62 V, 85 C, OTA2's lowest gain over +/-0.3 V a side was
+  59.9 dB against 60 dB, because its cascodes, at OTA1's density, had about 0.27 V across them
+  at the swing ends. The cascodes and their bias replicas are now twice as wide, which gives
+  61.2 dB there, and the own row ota2_gain_low_hot keeps that case.
 
 ## Whole modulator
 - The first DC run averaged 4.5 codes instead of 5. The bench moved each input pin by
@@ -30,34 +40,74 @@ schematic runs of `signoff sim` at the corner named.
   about 15 CPU minutes, over the 10-minute budget. On a 20-cycle copy of the run, the KLU solver
   took 60 s, a 5 ns step ceiling 68 s, and both together 51 s, with the same codes. The
   whole-modulator decks now use both, and the whole dc run at tt took 414 s.
+- The sampled quantizer, the phr stage and OTA2 at OTA1's currents raised the whole run from
+  about 430 to 610 time points a cycle, and the 160-cycle dc run took 585 to 830 CPU seconds
+  with other runs on the machine. A 10 ns step ceiling and gear integration were both slower
+  on a 24-cycle copy. The dc run now settles for 8 cycles instead of 16 and measures the 128
+  that the specification asks for, 138 cycles in all. `make cpu` on an otherwise idle machine
+  gives 7.63 CPU minutes for it at tt (2.49 for startup), and the runs of `signoff run
+  signoff/robsig.toml` took 534 to 557 s at the three corners with five other runs beside them.
 - The d_cosim model of the DWA logic cannot step back when the analog solver rejects a time
   step, so ngspice warns "XSPICE time is behind vtime". In the tt dc run of `signoff run
   signoff/robsig.toml` this happened 35 times in 160 cycles, with the logic at most 0.35 ns
   ahead of the analog time, and twice in the dwa_path run at slow. An input edge in that
-  window can reach the logic up to 0.35 ns late. The DWA path keeps 1.46 ns of margin at
-  slow, so we leave it, and the path figures carry that uncertainty.
+  window can reach the logic up to 0.35 ns late. The path figures now include the largest lag
+  of their own run.
 
 ## Quantizer
 - The first quantizer resolved its outer thresholds at +/-78 mV instead of +/-437.5 mV at tt
-  (quantizer bench). When the tails switch on, the reference pairs draw channel charge from
+  (quantizer bench). When the tails switched on, the reference pairs drew channel charge from
   ladder taps of about 8 kohm with 5 fF of wire, and the taps moved by up to 360 mV before the
   latch decided. A static preamplifier in front of a single-pair latch was tried and
   reverted, because its pairs saturate beyond about +/-70 mV. A 2 pF MIM capacitor on each
-  tap holds the kick to a few millivolts, and the thresholds are now -510 to +512 mV.
-- The remaining error is a scale of about 1.15 that grows slightly with the threshold. The
-  comparator alone, with ideal sources, resolves its +/-0.5 V threshold within 10 mV. In the
-  quantizer the eight comparators kick the shared input by about 33 mV differentially while
-  the decoupled taps move by a few millivolts. We take this to be the cause, since the signal
-  and reference pairs then decide at different common modes and the threshold scales with the
-  ratio of their overdrives. The own row quantizer_thresholds (2 mV) stays pending. A sampled
-  reference (the input and tap difference stored on capacitors in the sampling half) or an
-  input buffer are the candidate fixes. The loop sees the error as a quantizer gain of about
-  0.87, which a second-order loop with a 9-level quantizer tolerates.
-- The dual-pair comparator decides correctly with each input anywhere in VCM +/- 0.35 V only
-  while both inputs keep the same common mode. The outer comparators fail when the common
-  mode moves about 90 mV off VCM (comparator bench, range_failures), because the threshold
-  scales with the ratio of the two pairs' overdrives. The CMFB holds v2 within 10 mV of VCM
-  in the modulator.
+  tap held the kick to a few millivolts and left a scale error of about 1.15 (74 mV).
+- Inside the loop that quantizer did much worse. In a whole run at typical each ph1d fall
+  pulled v2's common mode from 0.90 V to about 0.43 V and cut its differential value by 31%
+  while the comparators decided, because eight signal pairs drew their channel charge from
+  v2 itself. The quantizer's gain in the loop was about 0.2. Each comparator now has its own
+  100 fF sampling capacitors. While int2 integrates, their plates take the ladder taps and
+  the input gates are cleared to VCM. In the sampling phase the gates float and the plates
+  follow v2, and the plates are released on the ph1 fall, before the latch fires on ph1d.
+  The kick then stays on the gates, one input pair serves, and the tap capacitors are gone.
+  In the dc run at tt, v2's common mode stays within 0.90 to 0.91 V at the decisions and v2
+  lies at most 0.0074 LSB outside the decided code's bin.
+- With both plates released, the gates of the first cut had only their own few femtofarads
+  to ground, so the channel charge of the pair pulled them down when the tail switched on. A
+  hold capacitor on each gate keeps them up.
+- The first sampled comparator lost a third of its decisions in the quantizer bench. The SR
+  latch was reset when the StrongARM was precharged, because the latch node that rose first
+  turned on the opposite latch nfet onto a drain still at 0 V and pulled the other latch node
+  low. The drains are now precharged strongly and the latch nodes weakly, the SR latch only
+  listens while ph2 is low, and the StrongARM is reset about 1.5 ns after ph2 rises (phr).
+- ngspice still flipped SR latches at that reset with a 2 ns step ceiling and once in 86
+  cycles with 1 ns. The same record was clean with 0.5 ns, with trtol=1 and with
+  reltol=1e-4, and with breakpoints around the one failing reset, so these flips are
+  numerical. The quantizer bench runs with a 0.5 ns ceiling. The dc runs keep 5 ns, and the
+  in-loop threshold figure would show a flipped decision as v2 far outside its bin.
+- The released plates take part of the input switches' channel charge, which grows with the
+  plate voltage, so the thresholds shrink by a few percent: +/-421 mV for +/-437.5 mV with an
+  0.84 um pfet, 100 fF sampling and 50 fF hold capacitors, 5.9 mV worst error at tt with the
+  smallest pfet, 200 fF sampling and 100 fF hold capacitors, and 4.7 mV with 400 fF sampling
+  capacitors. The own row quantizer_thresholds (2 mV) stays pending with that figure. A
+  quantizer gain of 0.987 does not matter to the loop, and the in-loop row holds LSB/4.
+- Clearing the gates to VREFP instead of VCM gave the pair more overdrive, but the pair then
+  conducted in reset and coupled both gates through the floating tail, and the thresholds
+  moved by up to 47 mV. The gates are cleared to VCM through a transmission gate, because the
+  nfet alone left part of the last kick on the gates at slow, -40 C, and the comparator failed
+  its alternating 1 uV decisions. With 200 fF sampling capacitors 0.6 of the input reaches
+  the gates, and 1 mV is resolved in 1.01 ns at slow.
+- A 12 um input pair (half the offset) slowed the latch to 1.27 to 1.45 ns at slow, over the
+  1.2 ns row, and was reverted. The offset seen at v2 is cut instead by 400 fF sampling
+  capacitors, so 0.76 of the input reaches the gates. The quantizer spread (five samples) is
+  then 25 mV at three sigma against 31 mV.
+- With 400 fF on the plates, the 0.42 um clear and tap switches left about 1 uV of each
+  decision's kick when ph2 ended at slow, -40 C (a 22 ns time constant), and the comparator
+  repeated its last decision at 1 uV. They are four times wider now.
+- The SR latch side of the decision (gated buffer, then qb, then q) set the last 0.2 ns at
+  slow. A 10 um tail and an SR latch twice as strong bring 1 mV to 1.08 ns there.
+- The dual-pair comparator of the first circuit decided wrongly when the input common mode
+  moved about 90 mV off VCM. The sampled comparator takes only the differences of the plates,
+  and the comparator bench gives no wrong decision over VCM +/- 0.35 V.
 - The ladder first used w=0.35 units, where the kit's res_high_po head resistance of about
   700 ohm left little of the 1 kohm for the body. The units are now w=2.85 l=7.5.
 
@@ -79,3 +129,27 @@ schematic runs of `signoff sim` at the corner named.
   slow. Its NAND now has 4 um nfets and 6 um pfets, and the edge is at most 0.167 ns at slow.
 - Two instances of the d_cosim library in one deck crash ngspice ("Duplicate value 1 in
   cm_irreversible"). Every deck has exactly one DWA instance.
+- The DWA path was timed into 10 fF with 0.15 ns bridge edges. Each d pin draws 13.3 to 15.5 fF
+  over a full swing (charge over swing, ph2d high, across the corners), so the SDC now loads the
+  ports with 16 fF of pin and 10 fF of wire. The latch to d delay at ss_n40C_1v60 grew from
+  1.053 to 1.239 ns and the d edge to 0.9 ns (0 to 100%).
+- The bridge starts its ramp at the event while STA times d to the middle of its edge, which
+  added half a ramp (0.45 ns) to the path, and the 1 kohm resistor behind the bridge slowed
+  the Liberty edge a second time. The latch delay now gives back half the ramp and the
+  resistor is 100 ohm.
+- The logic can run up to 0.35 ns ahead of the analog time. measure.path reads the largest lag
+  of each run from its log and adds it to the path figures.
+
+## Drawn array
+- The first Magic DRC run of layout/cdac1.py found psdm over the right top-plate switch (a sign
+  slip in the mirrored block), metal pads under minimum area around the via stacks, li short
+  of its contacts and a poly pad widened at the diffusion edge. All were drawn again.
+- A via2 0.1 um from capm still failed Magic's capm.8, while KLayout found nothing. The vias sit
+  0.2 um away now, inside a plate margin widened to 0.6 um.
+- The summing-side wiring adds about 60 fF to each summing node (80 fF in the first cut with
+  0.5 um lines 0.5 um apart), which raised int1's settling error at slow, 85 C from 0.018% on
+  the schematic to 0.028% on the extracted array (0.03% in the first cut).
+- The planted layout fault first ran a metal 3 tail as long as one plate under the opposite
+  topn line, which moved the unit by only 0.18 to 0.23%. It now runs over two columns. A
+  three-column tail reached the dummy ring's vcmi strap and shorted the unit, which is not a
+  slip worth planting.
