@@ -19,3 +19,7 @@ set_load 0.026 [get_ports {d[*]}]
 
 # STATIC CONTROLS
 set_false_path -from [get_ports {rst_n dwa_en}]
+
+# DERATE
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
