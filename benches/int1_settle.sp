@@ -2,7 +2,7 @@ int1 settling, one integrate phase with the largest step
 .include $ROOT/spice/int1.spice
 .include $ROOT/spice/int2.spice
 
-.param period=156.25n cycles=8 hold=500n
+.param period=156.25n cycles=2 hold=200n last={cycles*period+period/2} cmfb1=0.7 cmfb2=0.7
 
 * SUPPLY, REFERENCES, BIAS
 Vdd vdd 0 {vdd}
@@ -23,29 +23,23 @@ Rbias vdd ibias 1meg
 Xbias ibias ib1 ib2 ibclk ic1 ic2 vdd 0 bias
 
 * CLOCK
-* Eight ordinary cycles, then a sampling half and an integrate half of 500 ns, so the
-* final value is read long after the 60 ns point.
+* Two ordinary cycles from the start state below, then a sampling half and an integrate half of
+* 200 ns, so the final value is read 140 ns after the 60 ns point.
 Vclk clk_src 0 pwl(0 0 0.2n {vdd}
 + {0*period+period/2} {vdd} {0*period+period/2+0.2n} 0 {1*period} 0 {1*period+0.2n} {vdd}
 + {1*period+period/2} {vdd} {1*period+period/2+0.2n} 0 {2*period} 0 {2*period+0.2n} {vdd}
-+ {2*period+period/2} {vdd} {2*period+period/2+0.2n} 0 {3*period} 0 {3*period+0.2n} {vdd}
-+ {3*period+period/2} {vdd} {3*period+period/2+0.2n} 0 {4*period} 0 {4*period+0.2n} {vdd}
-+ {4*period+period/2} {vdd} {4*period+period/2+0.2n} 0 {5*period} 0 {5*period+0.2n} {vdd}
-+ {5*period+period/2} {vdd} {5*period+period/2+0.2n} 0 {6*period} 0 {6*period+0.2n} {vdd}
-+ {6*period+period/2} {vdd} {6*period+period/2+0.2n} 0 {7*period} 0 {7*period+0.2n} {vdd}
-+ {7*period+period/2} {vdd} {7*period+period/2+0.2n} 0 {8*period} 0 {8*period+0.2n} {vdd}
-+ {8*period+period/2} {vdd} {8*period+period/2+0.2n} 0 {8*period+period/2+hold} 0
-+ {8*period+period/2+hold+0.2n} {vdd})
++ {2*period+period/2} {vdd} {2*period+period/2+0.2n} 0 {2*period+period/2+hold} 0
++ {2*period+period/2+hold+0.2n} {vdd})
 Rclk clk_src clk 50
 Xclkgen clk ibclk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd 0 clkgen
 
 * INPUT AND CODE
 * Zero input and code 4 until the last cycle, then +1 FS against code 0, a 0.5 V step of v1.
-Vinp vinp_src 0 pwl(0 {vdd/2} {8*period+10n} {vdd/2} {8*period+10.2n} {vdd/2+0.5})
+Vinp vinp_src 0 pwl(0 {vdd/2} {cycles*period+10n} {vdd/2} {cycles*period+10.2n} {vdd/2+0.5})
 Rinp vinp_src vinp 50
-Vinn vinn_src 0 pwl(0 {vdd/2} {8*period+10n} {vdd/2} {8*period+10.2n} {vdd/2-0.5})
+Vinn vinn_src 0 pwl(0 {vdd/2} {cycles*period+10n} {vdd/2} {cycles*period+10.2n} {vdd/2-0.5})
 Rinn vinn_src vinn 50
-Vhigh high 0 pwl(0 {vdd} {8*period+period/2+2n} {vdd} {8*period+period/2+2.15n} 0)
+Vhigh high 0 pwl(0 {vdd} {cycles*period+period/2+2n} {vdd} {cycles*period+period/2+2.15n} 0)
 Vlow low 0 0
 Xdrive0 high ph2d pos_en0 pos_enb0 neg_en0 neg_enb0 vdd 0 dac_driver
 Xdrive1 high ph2d pos_en1 pos_enb1 neg_en1 neg_enb1 vdd 0 dac_driver
@@ -73,13 +67,37 @@ Xint2 v1p v1n vcm vrefp vrefn vcmi v2p v2n ib2 ic2 ph1 ph1b ph1d ph1db ph2 ph2b 
 + neg_enb0 neg_enb1 neg_enb2 neg_enb3 neg_enb4 neg_enb5 neg_enb6 neg_enb7
 + vdd 0 int2
 
-.save v(ph2) v(v1p) v(v1n) v(vdd)
-.tran 0.1n {8*period+period+hold+20n}
+* TIME STEP MARKS
+* Breakpoints every 0.25 ns from 6 to 11 ns after the last clock fall, where ph2 rises at every
+* corner. The step starts and the error is timed from that rise, so it must be resolved
+* finely, while a 0.5 ns ceiling is enough elsewhere. With both, the error at slow, 85 C is
+* within 2% of a run with a 0.05 ns ceiling, in about a quarter of the time of 0.1 ns.
+Vmark mark 0 pwl(0 0 {last+6n} 0 {last+6.25n} 1 {last+6.5n} 0 {last+6.75n} 1 {last+7n} 0
++ {last+7.25n} 1 {last+7.5n} 0 {last+7.75n} 1 {last+8n} 0 {last+8.25n} 1 {last+8.5n} 0
++ {last+8.75n} 1 {last+9n} 0 {last+9.25n} 1 {last+9.5n} 0 {last+9.75n} 1 {last+10n} 0
++ {last+10.25n} 1 {last+10.5n} 0 {last+10.75n} 1 {last+11n} 0)
+Rmark mark 0 1meg
+
+* START STATE
+* The transient starts from an operating point with both integrators at rest: outputs at vcm,
+* summing nodes at vcmi and each CMFB node at its bias reference, where the switched CMFB holds
+* it once the output common mode sits at vcm. The nodes are let go at the first time point.
+.ic v(v1p)={vdd/2} v(v1n)={vdd/2} v(xint1.sump)=0.5 v(xint1.sumn)=0.5 v(xint1.cmfb)={cmfb1}
+.ic v(v2p)={vdd/2} v(v2n)={vdd/2} v(xint2.sump)=0.5 v(xint2.sumn)=0.5 v(xint2.cmfb)={cmfb2}
+
+.save v(ph2) v(v1p) v(v1n) v(vdd) v(ic1) v(ic2)
+.tran 0.5n {last+hold+20n}
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+op
+let ref1 = v(ic1)
+let ref2 = v(ic2)
+alterparam cmfb1 = $&ref1
+alterparam cmfb2 = $&ref2
+reset
 run
 wrdata int1_settle.dat ph2 v1p v1n vdd
 .endc

@@ -2,7 +2,7 @@ int2 settling, one integrate phase with the largest DAC step, the quantizer as i
 .include $ROOT/spice/int2.spice
 .include $ROOT/spice/quantizer.spice
 
-.param period=156.25n cycles=8 hold=500n
+.param period=156.25n cycles=2 hold=200n last={cycles*period+period/2} cmfb2=0.7
 
 * SUPPLY, REFERENCES, BIAS
 Vdd vdd 0 {vdd}
@@ -24,19 +24,13 @@ Xbias ibias ib1 ib2 ibclk ic1 ic2 vdd 0 bias
 Rib1 ib1 vdd 100k ; first OTA's bias diode, absent here
 
 * CLOCK
-* Eight ordinary cycles, then a sampling half and an integrate half of 500 ns, so the
-* final value is read long after the 60 ns point.
+* Two ordinary cycles from the start state below, then a sampling half and an integrate half of
+* 200 ns, so the final value is read 140 ns after the 60 ns point.
 Vclk clk_src 0 pwl(0 0 0.2n {vdd}
 + {0*period+period/2} {vdd} {0*period+period/2+0.2n} 0 {1*period} 0 {1*period+0.2n} {vdd}
 + {1*period+period/2} {vdd} {1*period+period/2+0.2n} 0 {2*period} 0 {2*period+0.2n} {vdd}
-+ {2*period+period/2} {vdd} {2*period+period/2+0.2n} 0 {3*period} 0 {3*period+0.2n} {vdd}
-+ {3*period+period/2} {vdd} {3*period+period/2+0.2n} 0 {4*period} 0 {4*period+0.2n} {vdd}
-+ {4*period+period/2} {vdd} {4*period+period/2+0.2n} 0 {5*period} 0 {5*period+0.2n} {vdd}
-+ {5*period+period/2} {vdd} {5*period+period/2+0.2n} 0 {6*period} 0 {6*period+0.2n} {vdd}
-+ {6*period+period/2} {vdd} {6*period+period/2+0.2n} 0 {7*period} 0 {7*period+0.2n} {vdd}
-+ {7*period+period/2} {vdd} {7*period+period/2+0.2n} 0 {8*period} 0 {8*period+0.2n} {vdd}
-+ {8*period+period/2} {vdd} {8*period+period/2+0.2n} 0 {8*period+period/2+hold} 0
-+ {8*period+period/2+hold+0.2n} {vdd})
++ {2*period+period/2} {vdd} {2*period+period/2+0.2n} 0 {2*period+period/2+hold} 0
++ {2*period+period/2+hold+0.2n} {vdd})
 Rclk clk_src clk 50
 Xclkgen clk ibclk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd 0 clkgen
 Cph1 ph1 0 50f ; first integrator's switch gates
@@ -52,11 +46,11 @@ Rv1p vcm_src v1p 50
 Rv1n vcm_src v1n 50
 
 * CODE
-* Code 4 for seven cycles, code 6 in the eighth (v2 to -0.5 V), then code 0 (v2 to +0.5 V),
+* Code 4 in the first cycle, code 6 in the second (v2 to -0.5 V), then code 0 (v2 to +0.5 V),
 * a 1 V step, the largest that the loop takes with v2 inside +/-0.5 V.
-Vsix six 0 pwl(0 0 {7*period+period/2+2n} 0 {7*period+period/2+2.15n} {vdd}
-+ {8*period+period/2+2n} {vdd} {8*period+period/2+2.15n} 0)
-Vfour four 0 pwl(0 {vdd} {8*period+period/2+2n} {vdd} {8*period+period/2+2.15n} 0)
+Vsix six 0 pwl(0 0 {(cycles-1)*period+period/2+2n} 0 {(cycles-1)*period+period/2+2.15n} {vdd}
++ {cycles*period+period/2+2n} {vdd} {cycles*period+period/2+2.15n} 0)
+Vfour four 0 pwl(0 {vdd} {cycles*period+period/2+2n} {vdd} {cycles*period+period/2+2.15n} 0)
 Xdrive0 four ph2d pos_en0 pos_enb0 neg_en0 neg_enb0 vdd 0 dac_driver
 Xdrive1 four ph2d pos_en1 pos_enb1 neg_en1 neg_enb1 vdd 0 dac_driver
 Xdrive2 four ph2d pos_en2 pos_enb2 neg_en2 neg_enb2 vdd 0 dac_driver
@@ -84,13 +78,34 @@ Cq5 q5 0 10f
 Cq6 q6 0 10f
 Cq7 q7 0 10f
 
-.save v(ph2) v(v2p) v(v2n) v(vdd)
-.tran 0.1n {8*period+period+hold+20n}
+* TIME STEP MARKS
+* Breakpoints every 0.25 ns from 6 to 11 ns after the last clock fall, where ph2 rises at every
+* corner. The step starts and the error is timed from that rise, so it must be resolved
+* finely, while a 1 ns ceiling is enough elsewhere. With both, the error at slow, 85 C is
+* within 2% of a run with a 0.05 ns ceiling, in about a quarter of the time of 0.1 ns.
+Vmark mark 0 pwl(0 0 {last+6n} 0 {last+6.25n} 1 {last+6.5n} 0 {last+6.75n} 1 {last+7n} 0
++ {last+7.25n} 1 {last+7.5n} 0 {last+7.75n} 1 {last+8n} 0 {last+8.25n} 1 {last+8.5n} 0
++ {last+8.75n} 1 {last+9n} 0 {last+9.25n} 1 {last+9.5n} 0 {last+9.75n} 1 {last+10n} 0
++ {last+10.25n} 1 {last+10.5n} 0 {last+10.75n} 1 {last+11n} 0)
+Rmark mark 0 1meg
+
+* START STATE
+* The transient starts from an operating point with the integrator at rest: outputs at vcm,
+* summing nodes at vcmi and the CMFB node at its bias reference, where the switched CMFB holds
+* it once the output common mode sits at vcm. The nodes are let go at the first time point.
+.ic v(v2p)={vdd/2} v(v2n)={vdd/2} v(xint2.sump)=0.5 v(xint2.sumn)=0.5 v(xint2.cmfb)={cmfb2}
+
+.save v(ph2) v(v2p) v(v2n) v(vdd) v(ic2)
+.tran 1n {last+hold+20n}
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+op
+let ref2 = v(ic2)
+alterparam cmfb2 = $&ref2
+reset
 run
 wrdata int2_settle.dat ph2 v2p v2n vdd
 .endc

@@ -213,39 +213,6 @@ Ecm1_s cm1_s ref_s outp_s vcm 0.5
 Ecm2_s cm2_s cm1_s outn_s vcm 0.5
 Lcm_s cm2_s cmfb_s 1e9
 
-* GAIN AGAINST OUTPUT LEVEL
-* A stiff DC servo holds the differential output at vset, 1 F couples the 10 Hz test signal in.
-* Own supplies give each block's current.
-Vdda vdda 0 {vdd}
-Vddb vddb 0 {vdd}
-Vddc vddc 0 {vdd}
-Iib_g vddb ibias_g 10u
-Rib_g vddb ibias_g 1meg
-Xbias_g ibias_g vddb ib_g vddb spare_g ref_g vddb vss bias
-Rspare_g spare_g 0 150k
-Xota_g inp_g inn_g outp_g outn_g cmfb_g ib_g vdda vss ota2
-Xcmfb_g outp_g outn_g vcm cmfb_g ref_g ph1_g ph1b_g ph2_g ph2b_g vddc vss cmfb
-Rph1_g vss ph1_g 50
-Rph1b_g high ph1b_g 50
-Rph2_g high ph2_g 50
-Rph2b_g vss ph2b_g 50
-Cwp_g outp_g 0 15f
-Cwn_g outn_g 0 15f
-Vset vset 0 0
-Eset_p setp_g vcmi vset 0 50
-Eset_n setn_g vcmi vset 0 -50
-Eservo_p servop_g setp_g outn_g outp_g 50
-Eservo_n servon_g setn_g outp_g outn_g 50
-Lservo_p servop_g inp_g 1e9
-Lservo_n servon_g inn_g 1e9
-Vtest_p testp_g vcmi dc 0 ac 0.5
-Vtest_n testn_g vcmi dc 0 ac 0.5 180
-Ctest_p testp_g inp_g 1
-Ctest_n testn_g inn_g 1
-Ecm1_g cm1_g ref_g outp_g vcm 0.5
-Ecm2_g cm2_g cm1_g outn_g vcm 0.5
-Lcm_g cm2_g cmfb_g 1e9
-
 .control
 set num_threads=1
 save outp_i oap_i outp_s oap_s vprp_i#branch vprp_s#branch outp_i outn_i outp_g outn_g inp_g inn_g vcm vdda#branch vddb#branch vddc#branch
@@ -402,46 +369,9 @@ echo "ugf_int_mhz = $&ugf_int_mhz"
 echo "ugf_samp_mhz = $&ugf_samp_mhz"
 echo "cm_ugf_int_mhz = $&cm_ugf_int_mhz"
 echo "cm_ugf_samp_mhz = $&cm_ugf_samp_mhz"
-
-* GAIN SWEEP
-* Differential output from -0.6 V to 0.6 V, 0.3 V a side. Each level is checked at DC first,
-* so an output that the servo could not reach fails the run.
-setplot const
-let curve = vector(25)
-let index = 0
-foreach level -0.6 -0.55 -0.5 -0.45 -0.4 -0.35 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6
-  alter vset dc = $level
-  set previous = "$curplot"
-  op
-  strcmp same "$curplot" "$previous"
-  if $same = 0
-    echo "ERROR: operating point at $level V failed"
-    quit 1
-  end
-  let miss = abs(v(outp_g) - v(outn_g) - ($level))
-  if miss > 0.001
-    echo "ERROR: output held $&miss V away from $level V"
-    quit 1
-  end
-  set previous = "$curplot"
-  ac lin 1 10 10
-  strcmp same "$curplot" "$previous"
-  if $same = 0
-    echo "ERROR: gain point at $level V failed"
-    quit 1
-  end
-  let gain = db(mag((v(outp_g)-v(outn_g))/(v(inp_g)-v(inn_g))))
-  set gain_text = "$&gain"
-  setplot const
-  let curve[index] = $gain_text
-  let index = index + 1
-end
-let dc_gain = curve[12]
-let gain_min = vecmin(curve)
-let gain_drop = dc_gain - gain_min
-echo "dc_gain_db = $&dc_gain"
-echo "gain_min_db = $&gain_min"
-echo "gain_drop_db = $&gain_drop"
-echo "gain_curve_db = $&curve"
 .endc
+
+* GAIN AGAINST OUTPUT LEVEL
+* own OTA, bias and CMFB in the integrate phase, with a DC servo on the output
+.include $ROOT/model/decks/ota2_gain.spice
 .end

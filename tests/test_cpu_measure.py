@@ -40,3 +40,19 @@ def test_garbled_time_fails():
 def test_missing_log_fails(capsys):
     assert cpu.main(["cpu", case("no_such.log")]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_model_budget_in_both_directions(tmp_path, capsys):
+    fast, slow = tmp_path / "fast.log", tmp_path / "slow.log"
+    fast.write_text("sndr_db = 75.1\ncpu_s = 95.5\n")
+    slow.write_text("cpu_s = 150\nsndr_db = 75.1\n")
+    assert cpu.main(["cpu", "--model", str(fast)]) == 0
+    assert capsys.readouterr().out.strip().endswith("1.59 CPU minutes, within the 2-minute budget")
+    assert cpu.main(["cpu", "--model", str(slow)]) == 0
+    assert capsys.readouterr().out.strip().endswith("2.50 CPU minutes, over the 2-minute budget")
+
+
+def test_model_log_without_time_fails(tmp_path):
+    log = tmp_path / "model.log"
+    log.write_text("sndr_db = 75.1\n")
+    assert cpu.main(["cpu", "--model", str(log)]) == 1

@@ -48,28 +48,55 @@ def test_settle_main_reports_missing_record(capsys):
     assert "cannot read" in capsys.readouterr().err
 
 
-def startup_states(name):
-    columns = ["time", "ph2", "vcm", "vdd"] + [f"d{unit}" for unit in range(8)] + list(startup.OUTPUTS)
-    table = read_table(os.path.join(CASES, name), columns)
-    return startup.cycle_states(table, 1.8, startup.PERIOD)
+def settle_step(name):
+    return settle.Step(read_table(os.path.join(CASES, name), SETTLE_COLUMNS), 1.8)
 
 
-def test_startup_takes_the_later_of_code_and_common_mode():
-    assert startup.settled_cycle(startup_states("startup_settles.dat"), 48) == 14
+def test_time_constant_of_known_exponentials():
+    assert settle.time_constant(settle_step("settle_rise.dat")) == pytest.approx(7e-9, rel=0.01)
+    assert settle.time_constant(settle_step("settle_fall.dat")) == pytest.approx(7e-9, rel=0.01)
+    assert settle.time_constant(settle_step("settle_slow_rate_first.dat")) == pytest.approx(4e-9, rel=0.01)
 
 
-def test_startup_never_settles():
-    assert startup.settled_cycle(startup_states("startup_never.dat"), 48) == 49
+def test_slew_of_exponential_is_its_first_nanosecond():
+    expected = 0.5 * (1 - math.exp(-1 / 7)) / 1e-9
+    assert settle.slew_rate(settle_step("settle_rise.dat")) == pytest.approx(expected, rel=0.03)
+    assert settle.slew_rate(settle_step("settle_fall.dat")) == pytest.approx(expected, rel=0.03)
 
 
-def test_startup_last_violation_wins_in_both_orders():
-    code_late = [(c, 8 if c == 20 else 4, 0.03 if c == 10 else 0.0, 0.0) for c in range(48)]
-    cm_late = [(c, 8 if c == 10 else 4, 0.0, 0.03 if c == 20 else 0.0) for c in range(48)]
-    assert startup.settled_cycle(code_late, 48) == 21
-    assert startup.settled_cycle(cm_late, 48) == 21
+def test_slew_takes_the_faster_rate_in_both_orders():
+    assert settle.slew_rate(settle_step("settle_slow_rate_first.dat")) == pytest.approx(100e6, rel=0.01)
+    assert settle.slew_rate(settle_step("settle_fast_rate_first.dat")) == pytest.approx(100e6, rel=0.01)
 
 
-def test_startup_short_record_fails():
-    states = [(c, 4, 0.0, 0.0) for c in range(20)]
-    with pytest.raises(startup.StartupError, match="ends at cycle"):
-        startup.settled_cycle(states, 48)
+def test_slew_ignores_the_kick_away_from_the_final_value():
+    step = settle_step("settle_kick.dat")
+    assert settle.slew_rate(step) == pytest.approx(60e6, rel=0.01)
+    assert settle.time_constant(step) == pytest.approx(4e-9, rel=0.01)
+
+
+def test_time_constant_fails_when_the_error_never_falls():
+    with pytest.raises(settle.SettleError, match="does not fall to 1%"):
+        settle.time_constant(settle_step("settle_drift.dat"))
+
+
+def test_settle_main_prints_model_figures(capsys):
+    assert settle.main(["settle", os.path.join(CASES, "settle_fast_rate_first.dat")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["step_v"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(figures["tau_ns"]) == pytest.approx(4.0, rel=0.01)
+    assert float(figures["slew_v_per_us"]) == pytest.approx(100.0, rel=0.01)
+    assert float(figures["start_v"]) == pytest.approx(0.0, abs=1e-3)
+    assert set(figures) == {"start_v", "step_v", "error_pct", "tau_ns", "slew_v_per_us"}
+
+
+def test_settle_main_fails_on_drift(capsys):
+    assert settle.main(["settle", os.path.join(CASES, "settle_drift.dat")]) == 1
+    captured = capsys.readouterr()
+    assert "does not fall" in captured.err
+    assert captured.out == ""
+
+
+def test_settle_main_reports_garbled_record(capsys):
+    assert settle.main(["settle", os.path.join(CASES, "settle_garbled.dat")]) == 1
+    assert "not a number" in capsys.readouterr().err

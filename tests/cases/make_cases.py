@@ -81,6 +81,34 @@ def settle_record(step, tau, width):
     return rows
 
 
+def ramp_record(segments, tau, width):
+    """ph2 rises at 100 ns for width; v1 rises through segments of (rate in V/s, duration), then
+    approaches the final value exponentially with time constant tau from where the last one ends."""
+    import math
+    rows = ["time ph2 v1p v1n vdd"]
+    rise = 100e-9
+    ends, level, at = [], 0.0, 0.0
+    for rate, duration in segments:
+        ends.append((at, level, rate))
+        level += rate * duration
+        at += duration
+    tail_from, tail_level, tail_size = at, level, 1.0 - level
+    grid = 0.25e-9
+    for k in range(int(round((rise + width + 50e-9) / grid)) + 1):
+        time = k * grid
+        since = time - rise
+        if since < 0:
+            output = 0.0
+        elif since >= tail_from:
+            output = tail_level + tail_size * (1 - math.exp(-(since - tail_from) / tau))
+        else:
+            start, base, rate = [end for end in ends if end[0] <= since][-1]
+            output = base + rate * (since - start)
+        high = rise <= time <= rise + width
+        rows.append(f"{time:.9e} {VDD if high else 0.0:.6e} {VDD / 2 + output / 2:.12e} {VDD / 2 - output / 2:.12e} {VDD:.6e}")
+    return rows
+
+
 def startup_record(cycles, code_from, cm_from):
     """Codes far off until code_from, common mode 50 mV off until cm_from, settled after."""
     header = ["time", "ph2", "vcm", "vdd"] + [f"d{unit}" for unit in range(8)]
@@ -147,6 +175,21 @@ if __name__ == "__main__":
     write("settle_rise.dat", settle_record(0.5, 7e-9, 1e-6))
     write("settle_fall.dat", settle_record(-0.5, 7e-9, 1e-6))
     write("settle_short.dat", settle_record(0.5, 7e-9, 100e-9))
+
+    # 1 V step slewing at 40 and 100 V/us in both orders, then a 4 ns exponential tail
+    write("settle_slow_rate_first.dat", ramp_record([(40e6, 4e-9), (100e6, 6e-9)], 4e-9, 1e-6))
+    write("settle_fast_rate_first.dat", ramp_record([(100e6, 6e-9), (40e6, 4e-9)], 4e-9, 1e-6))
+
+    # a kick of 0.4 V away from the final value in 0.5 ns, then slewing back at 60 V/us
+    write("settle_kick.dat", ramp_record([(-800e6, 0.5e-9), (60e6, 20e-9)], 4e-9, 1e-6))
+
+    # a drift at 1 V/us through the whole pulse, which never settles
+    write("settle_drift.dat", ramp_record([(1e6, 999e-9)], 4e-9, 1e-6))
+
+    # one value with a letter in place of its exponent mark
+    garbled = settle_record(0.5, 7e-9, 1e-6)
+    garbled[1500] = garbled[1500].replace("e-", "x-", 1)
+    write("settle_garbled.dat", garbled)
 
     # start-up: code and common mode settle at known cycles
     write("startup_settles.dat", startup_record(48, code_from=10, cm_from=14))

@@ -1,6 +1,7 @@
 # Test inputs
 
-The records here are generated, except the cpu_*.log files, which are typed in.
+The records here are generated, except the cpu_*.log files, which are typed in, and
+missing_cosim.sp, a hand-written deck whose logic library is not built.
 
 | files | generator |
 |---|---|
