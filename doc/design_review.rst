@@ -65,15 +65,16 @@ Each case below is kept with its fix and the run or test that covers it.
      - serious
      - rst_n sets the buffer to code 4 (d = 8'h0F). The startup row also requires the
        codes to stay within 4 +/- 1 with zero input.
-     - startup at every corner. The Icarus reset test dwa_reset is pending.
+     - startup at every corner and the Icarus reset test dwa_reset.
    * - R7
      - The loop overloads before full scale. Unclipped, 0 dBFS drives v2 to 2 to 3.3 FS and
        a 1.2 FS DC input never recovers.
      - minor
-     - The datasheet will give the maximum stable amplitude and the peak SQNR, and the model
-       clips each integrator at its OTA's measured swing.
-     - The model's overload-and-recovery test (1.2 FS for 200 cycles, then zero), pending
-       with the model.
+     - The datasheet gives the maximum stable amplitude and the peak SNDR, and the model
+       clips each integrator at its OTA's measured swing (swing_v of the ota1_dc and ota2_dc
+       decks).
+     - The model's overload-and-recovery test in tests/test_model.py (1.2 FS for 200 cycles,
+       then zero, codes back within 4 +/- 1 for 16 cycles within 32 cycles).
    * - R8
      - The ladder taps paired as (j, 9 - j) named taps that do not exist and centred one
        pair 62.5 mV off VCM.
@@ -128,7 +129,8 @@ Each case below is kept with its fix and the run or test that covers it.
      - Short block decks (the threshold search makes at most 12 steps a comparator with
        KLU), the model compiled once in the build, one model run timed and held to 2 CPU
        minutes, and the model fault aimed at a row without samples.
-     - The model bench and ``make cpu`` on it, not built yet (pending model).
+     - The model bench and ``make cpu`` on it (cpu_s of one model run against 2 CPU minutes),
+       and CI's wall time.
    * - R12
      - The thresholds came from a quantizer driven through 50 ohm, where the kick dies at
        once, while the loop's v2 carries the kick, and the accumulated-code agreement row
@@ -137,8 +139,9 @@ Each case below is kept with its fix and the run or test that covers it.
      - The quantizer bench drives the comparators from int2 itself. OTA2's gain sweep is to
        reach past +/-0.35 V a side, and the agree run gets own rows on the decisions and on
        the replayed integrator states.
-     - The quantizer bench (driven by int2) now. The wider sweep and the agree bench's own
-       rows come with the model and are not built yet (pending model and model_agreement).
+     - The quantizer bench (driven by int2), the ota2_dc deck (swept to its 40 dB edge, past
+       +/-0.5 V a side), and the agree bench's own rows agree_decisions and agree_replay at
+       every corner.
    * - R13
      - The DWA path was timed into 10 fF with 0.15 ns bridge edges, while each d line drives
        a dac_driver and its wire, about 27 fF, and the 1 uV path came near 5 ns with the
@@ -155,8 +158,9 @@ Each case below is kept with its fix and the run or test that covers it.
      - serious
      - The flow writes its delays into its own folder and a [[rebuilt]] entry holds the
        committed file equal to it.
-     - The flow script and its [[rebuilt]] entry, not built yet (pending dwa_route,
-       dwa_setup and dwa_hold).
+     - ``make dwa-flow`` runs flow/dwa_flow.sh into build/flow before signoff, and the
+       [[rebuilt]] entry compares spice/dwa_delays.spice with build/flow/dwa_delays.spice,
+       because signoff judges [[rebuilt]] before any bench runs.
    * - R15
      - The plan sized unit mismatch from an older MIM model (0.40% a unit); the combined
        library that is simulated gives about 0.07%.

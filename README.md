@@ -38,8 +38,15 @@ corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 
 R and C), and from one run of `signoff run signoff/cdac1.toml` (kind analog) for the drawn array.
 The worst corner is given. Every bench runs the schematic of each block except cdac1, which is
 the array drawn by layout/cdac1.py and extracted by Magic (capacitance only) wherever a bench
-instantiates it: dc, startup, int1_settle and array_ac. The model is not built yet, so no figure
-comes from it.
+instantiates it: dc, startup, int1_settle, array_ac, the agree run and the model's block decks.
+The model figures come from `signoff sim signoff/robsig.toml model --corner C` at tt, slow and
+fast, each nominal and with five mismatch samples, and the agree figures from `signoff sim
+signoff/robsig.toml agree --corner C --samples 0` at each corner. The settling and quantizer
+decks now start from rest, so their figures come from `signoff sim signoff/robsig.toml
+int1_settle --corner slow`, the same for int2_settle, and `signoff sim signoff/robsig.toml
+quantizer --corner C` at each corner. The DWA path comes from `signoff sim signoff/robsig.toml
+dwa_path --corner tt,slow,fast` on the routed logic delays. doc/datasheet.md has the same table
+with the model's plots.
 
 | row | bench | limit | worst | corner | source |
 |---|---|---|---|---|---|
@@ -56,38 +63,53 @@ comes from it.
 | the same at ff, 1.62 V, 85 C (own row) | ota2_ac | at least 60 dB | 61.2 dB | fast, 1.62 V | schematic |
 | OTA2 phase margin, lower of both phases | ota2_ac | at least 60 deg | 83.9 deg | fast | schematic |
 | OTA2 common-mode loop phase margin | ota2_ac | at least 45 deg | 69.9 deg | slow | schematic |
-| int1 settling error 60 ns into the integrate phase | int1_settle | at most 0.05% | 0.0295% | slow, 85 C | schematic, extracted cdac1 |
+| int1 settling error 60 ns into the integrate phase | int1_settle | at most 0.05% | 0.0331% | slow, 85 C | schematic, extracted cdac1 |
 | int2 settling error after a 1 V step, quantizer as load (own rows) | int2_settle | at most 0.1% | 0.0215% | slow, 85 C | schematic |
 | largest unit deviation of the drawn array, routing included | array_ac | at most 0.25% | 0.0059% | fast | extracted cdac1 |
 | cdac1 unit spread, five samples (own row) | array_ac | at most 0.11% | 0.085% | fast | extracted cdac1 |
 | cdac2 unit spread, five samples (own row) | array2_ac | at most 0.22% | 0.179% | fast | schematic |
 | OTA1 input offset, five samples (own row) | ota_offset | within +/-8 mV | -2.42 mV | tt | schematic |
 | OTA2 input offset, five samples (own row) | ota_offset | within +/-45 mV | -5.61 mV | fast | schematic |
-| DWA path at 1 mV overdrive, d_cosim lag included | dwa_path | at most 5 ns | 3.81 ns | slow | schematic |
-| DWA path at 1 uV overdrive (own row) | dwa_path | at most 5 ns | 4.25 ns | slow | schematic |
+| DWA path at 1 mV overdrive, d_cosim lag included | dwa_path | at most 5 ns | 3.98 ns | slow | schematic, routed logic |
+| DWA path at 1 uV overdrive (own row) | dwa_path | at most 5 ns | 4.42 ns | slow | schematic, routed logic |
 | non-overlap gap | dwa_path | at least 5 ns | 6.06 ns | fast | schematic |
 | integrate phase width (own row) | clkgen | at least 65 ns | 69.4 ns | slow | schematic |
 | bottom-plate switch on-resistance, 0.3 to 1.5 V (own row) | switch_ron | at most 20 kohm | 16.8 kohm | slow | schematic |
 | comparator, 1 mV resolved (own row) | comparator | at most 1.2 ns | 1.08 ns | slow | schematic |
-| quantizer threshold error, int2 driving (own row) | quantizer | at most 2 mV | 4.73 mV, unmet | tt | schematic |
-| quantizer threshold error, five samples, mean plus 3 sigma (own row) | quantizer | at most 31.25 mV | 24.7 mV | fast | schematic |
+| quantizer threshold error, int2 driving (own row) | quantizer | at most 2 mV | 4.81 mV, unmet | tt | schematic |
+| quantizer threshold error, five samples, mean plus 3 sigma (own row) | quantizer | at most 31.25 mV | 24.3 mV | fast | schematic |
+| model SNDR at -3 dBFS, five samples | model | at least 72 dB | 76.16 dB | fast, sample 2 | model |
+| model SNDR at -3 dBFS, nominal (own row) | model | at least 72 dB | 76.70 dB | fast | model |
+| model SNDR, typical (stretch) | model | at least 76 dB | 76.70 dB (77.52 dB at tt) | fast | model |
+| model SFDR, DWA on, 1% unit mismatch (stretch) | model | at least 85 dB | 92.43 dB | fast | model |
+| model against transistors, accumulated codes | agree | at most 3 codes | 2 codes | every corner | model, extracted cdac1 |
+| decisions the model's thresholds do not repeat (own row) | agree | at most 2 | 0 | every corner | model, extracted cdac1 |
+| one-cycle integrator state error (own row) | agree | at most 0.1 LSB | 0.0227 LSB | fast | model, extracted cdac1 |
+| DWA logic bench failures, reset unknowns | dwa_bench, dwa_reset | 0 | 0, 0 | | RTL |
+| DWA logic routed: violations, setup and hold slack | dwa_flow | 0, at least 0 ns | 0, 1.09 ns, 0.52 ns | | routed logic |
 | cdac1 DRC (Magic full rules and the KLayout deck), LVS and extraction | signoff/cdac1.toml | clean, match | clean, 84 devices match | | drawn cdac1 |
 
 The planted fault cascode_bias_slip (signoff/robsig.toml) drops OTA1's gain to about 33 dB and
 is caught by ota1_gain at every corner; layout_coupled_unit (signoff/cdac1.toml) moves one unit
-of the drawn array by 0.33 to 0.44% and is caught by array_match at every corner.
+of the drawn array by 0.33 to 0.44% and is caught by array_match at every corner. fold_bias_slip
+shrinks OTA1's output range to about 0.39 V differential at tt while its gain at zero output
+stays near 64 dB, and the model's SNDR falls to 53.7 dB at tt (a patched copy run by hand
+with `signoff sim signoff/robsig.toml model --corner tt --samples 0`), against the
+model_sndr_nominal row. dwa_rotate_slip turns the middle shifter
+stage the wrong way and dwa_bench counts 8,508 failures.
 
 Each block's shortest bench was also run at five corner crossings outside CI (`make
 crossings`). doc/crossings.md has every figure. All rows hold there except the quantizer
 threshold error, which is pending as above.
 
 The dc and startup runs are the whole modulator on transistors with the extracted array and the
-d_cosim DWA logic. `make cpu` gives 7.63 CPU minutes for the 138-cycle dc run at tt and 2.49
-for startup, on one thread, within the 10-minute budget.
+d_cosim DWA logic. `make cpu` gave 7.63 CPU minutes for the 138-cycle dc run at tt and 2.49
+for startup, on one thread, within the 10-minute budget. A model run with its block decks,
+`signoff sim signoff/robsig.toml model --corner tt --samples 0` on an idle machine as `make cpu`
+runs it, took 97.5 CPU seconds (its cpu_s figure), within the 2-minute budget; the whole of
+`make cpu` was not rerun with it.
 
-Unmet and unbuilt items are listed in signoff/pending: the quantizer threshold error, the model
-rows and the model's own circuit fault, the FFT, the DWA logic bench, reset test and flow with
-its planted fault, and the datasheet.
+The one unmet item is listed in signoff/pending: the quantizer threshold error.
 
 ## Use
 
@@ -98,17 +120,36 @@ make typical     # builds the DWA logic and runs the whole modulator at typical 
 make test        # builds the DWA logic and runs the tests of the measurement scripts
 ```
 
-`make layout` draws the cdac1 array into build/layout/cdac1.gds (the benches that use cdac1
+`make model` compiles the real-number model (model/robsig_model.sv around rtl/dwa.sv) with
+Verilator into build/model. The model and agree benches of signoff/robsig.toml run it after
+their block decks; `python3 doc/plots.py RUN_FOLDER` draws the datasheet plots from a model
+bench run folder (it needs matplotlib). `make layout` draws the cdac1 array into build/layout/cdac1.gds (the benches that use cdac1
 simulate its extraction), `make signoff` runs `signoff run` on signoff/cdac1.toml and
 signoff/robsig.toml and prints the pending list, `make cpu` reports the CPU time of the
-whole-modulator runs from their logs, `make crossings` runs the block benches at the corner
-crossings, `make delays` rewrites spice/dwa_delays.spice from OpenSTA, and `make tables`
-rebuilds the gm/ID and delay tables in tables/.
+whole-modulator runs from their logs and of one model run with its block decks, `make crossings` runs the block benches at the corner
+crossings, and `make tables` rebuilds the gm/ID and delay tables in tables/.
+
+The DWA logic has three checks of its own, which signoff runs as commands:
+
+```
+make dwa-bench   # Verilator self-checking bench of rtl/dwa.sv, prints failures = N
+make dwa-reset   # Icarus power-up and reset test, prints unknowns = N
+make dwa-flow    # ORFS on sky130hd, DRC and post-route STA into build/flow
+```
+
+`make dwa-flow` runs flow/dwa_flow.sh only when rtl/dwa.sv or a file of flow/ has changed,
+and takes about two CPU minutes. It writes the violation count, the setup and hold slacks
+and build/flow/dwa_delays.spice, the logic delays that every deck reads. signoff compares
+its [[rebuilt]] files before any bench runs, so the flow must run before signoff (`make
+signoff` and CI do so), and the dwa_flow bench only prints the figures of that run. After a
+change to the logic, `make delays` copies the new delays to spice/dwa_delays.spice, which
+is committed.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which judges
-every bench against the limits), ngspice 45 with XSPICE and `vlnggen`, Verilator, Yosys and
-OpenSTA (for the DWA delays, `make delays`), Magic, netgen and KLayout (which signoff runs on
-the drawn array), GNU make and Python 3.11 with pytest and gdstk (and NumPy for the tables).
+every bench against the limits), ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus
+Verilog, OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD, Yosys and OpenSTA (for the
+DWA flow), Magic, netgen and KLayout (which signoff runs on the drawn array and the flow on
+the routed logic), GNU make and Python 3.11 with pytest, NumPy, gdstk and matplotlib (for the datasheet plots).
 `.ci/run` installs the Python packages in build/venv.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
@@ -121,11 +162,12 @@ every failing item on the pending list in signoff/pending, which CI prints.
 | spice/ | one subcircuit a file: the leaf blocks, the levels int1, int2, quantizer and robsig, and the d_cosim wrapper of the DWA logic |
 | rtl/ | the DWA logic and its d_cosim wrapper |
 | layout/ | the gdstk script that draws the cdac1 array, and the script that plots it |
-| benches/ | ngspice decks, one for each bench of signoff/robsig.toml |
+| benches/ | ngspice decks, one for each bench of signoff/robsig.toml, and the fixture of the whole-modulator decks |
+| model/ | the real-number model and its testbench, the model and agree benches, their short block decks, and the FFT |
 | measure/ | measurement scripts run after the decks (codes, in-loop thresholds, power, settling, start-up, array, path timing, CPU time) |
-| flow/ | the OpenSTA script that writes spice/dwa_delays.spice |
+| flow/ | the ORFS configuration and script of the DWA logic, its DRC, violation count and post-route STA |
 | tables/ | gm/ID and delay tables and their generator |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the corner-crossing runs, which CI does not run |
-| doc/ | design notes, the design review, the corner crossings and the layout plot |
-| tests/ | tests of the measurement scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the datasheet with its plots and the script that draws them, design notes, the design review and the corner crossings |
+| tests/ | tests of the measurement and flow scripts, the DWA logic's bench and reset test in tests/dwa/, with their inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -153,3 +153,80 @@ Failures met on the way, with their cause and fix. Figures are from schematic ru
   topn line, which moved the unit by only 0.18 to 0.23%. It now runs over two columns. A
   three-column tail reached the dummy ring's vcmi strap and shorted the unit, which is not a
   slip worth planting.
+
+## Model
+- The model (model/robsig_model.sv around rtl/dwa.sv) takes its terms from the block decks of
+  the same corner and seed: the eight thresholds from the quantizer bench, the unit ratios of
+  both arrays from array_ac and array2_ac, each OTA's gain curve and swing from the ota1_dc and
+  ota2_dc decks, each integrator's slew rate and time constant from its settling bench, and
+  the input-referred noise from the noise deck. The time constant is the one that gives the
+  settling bench's own error at 60 ns for its step and slew rate.
+- A -3 dBFS sine run on transistors at tt (150 cycles, the dc deck with a sine source) holds
+  |v1| to 0.40 V and |v2| to 0.51 V differential at the decisions, against 0.43 and 0.56 V in
+  the loop plan and 0.415 and 0.537 V in the ideal model, and v2's common mode stays within
+  5 mV of 0.90 V around each decision.
+- The model first reset both integrators with rst_n. The circuit resets only the DWA logic, so
+  the model's integrators now start at zero and keep integrating through reset.
+- The first agree replay ran the model's integrators open loop from cycle 16 with the
+  transistors' codes. int2 then drifted by about 0.4 mV a cycle, a bias that the loop removes,
+  and reached 9 LSB. The replay now starts each cycle from the transistors' v1 and v2 and
+  compares one cycle (0.022 LSB worst at tt).
+- The transistors' integrator outputs start near ground and reach VCM after about 8 cycles,
+  so the model and the transistors start the 128 compared cycles from different states, and
+  the accumulated codes still agree within 2.
+- The model bench ran the block decks by .include, and ngspice then ran the .control sections
+  of the included gain sweep before the deck had set its variables. The bench now writes the
+  project's own includes in place, as signoff does.
+- The integrate-phase noise taken as OTA1's output noise over a1 came out 42 times too large,
+  because it counts the part of v1 that follows the summing node and is never held. The noise
+  deck reads the held charge through the reference pins instead.
+- The kit's low-threshold switch models give 0.28 to 0.83 of kT/C. The sampling part of the
+  noise is therefore never taken below 2kT/Cs1.
+- The gain sweep inside ota2_ac out to the 40 dB edge took about 125 s a corner, because each
+  operating point fell back to gmin stepping. The model's short decks step out from zero with
+  `noopiter gminfactor=3`, which finds the same points in a fifth of the time.
+- The settling decks started from the operating point and ran eight ordinary cycles before the
+  step. Plotted at tt, -40 C, the operating point leaves int1's outputs and summing nodes near
+  ground, and after eight cycles v1's common mode was still 0.80 V and the summing nodes' 0.80 V,
+  against 0.90 and 0.50 V in the plan, so int1_settle's 0.00065 % and 82.5 V/us came from the
+  wrong operating point. A start-up drive of behavioural sources and switches on the summing
+  and CMFB nodes put them right, but it is an ideal element between the IP's blocks, and it
+  went. The decks now start from .ic values at rest (outputs at VCM, summing nodes at VCMI,
+  each CMFB node at its bias reference, read by an operating point of the same run, where the
+  switched CMFB holds it once the outputs sit at VCM) and run two ordinary cycles. v1 then
+  holds 0.90 V and the summing nodes 0.50 V through the step, int1_settle at tt gives 0.0017 %
+  at -40 C and 0.0052 % at 85 C with 64 and 66 V/us, and a run takes about 10 s instead of
+  58 s. int2_settle, already at its plan point, moved by less than 0.0001 %.
+- The quantizer deck starts from the same state. Its search probed the comparators in turn and
+  needed 40 cycles at tt for 2 mV brackets; it now searches two at a time, the outer two
+  first, and probes the rest at the straight line through the thresholds found, which takes
+  27 cycles at tt and 31 at fast without mismatch (thresholds within 1 mV of the 40-cycle
+  search at tt) and 43 to 53 with mismatch at fast. One mismatch sample at fast ends with a 3.7 mV bracket after the 12 steps that
+  a comparator is given.
+- The model's loop coefficients were the drawn a1 = 0.25, b2 = 2 and c2 = 1. At slow the
+  settling runs give int2 a 1.0345 V step where the drawn ratio gives 1 V, and int1 0.516 V
+  for 0.5 V, about 3.5% more: the cap corners move the small units and the large feedback
+  capacitors differently. a1 and c2 now come from the settling runs' start and final values,
+  with the model's own finite-gain pole and scale undone, and b2 from c2 and the second array's
+  sampling capacitance over its eight units.
+- An agree run in a checkout without build/dwa ran the whole modulator with d_cosim unable to
+  load the DWA library: ngspice printed the error and went on, d stayed at zero, and the loop
+  ran to the rails. The rows missed, but a row could as well pass on such a run, so the model
+  and agree benches now fail any deck whose log says that a library could not be loaded.
+
+## DWA logic flow
+- signoff judges [[rebuilt]] before any bench runs and empties the run folders, so the flow
+  cannot write the file that is compared in the same run. `make dwa-flow` runs the flow into
+  build/flow before signoff, the [[rebuilt]] entry compares spice/dwa_delays.spice with
+  build/flow/dwa_delays.spice, and the dwa_flow bench prints that run's figures.
+- A latch that borrows shows zero setup slack in OpenSTA. The setup figure is the worst of the
+  d port slacks, the flip-flop slacks and each latch's remaining borrow.
+- The flow repairs against ss_n40C_1v60 and ff_n40C_1v95; ss_100C_1v60 is judged in the
+  post-route STA, which takes the larger delay of the two slow corners.
+- Two runs of the flow gave identical netlists, DEF and delays. q to latch D is 1.52 ns and
+  latch D to d 1.35 ns after routing, over the plan's 1.4 and 0.8 ns segments, and the path
+  still closes within 5 ns with the margin.
+- The agree run's one-cycle replay holds int2 to 0.007 LSB at tt but misses by 0.24 LSB at slow
+  and 0.23 LSB at fast. The error follows the DAC step (about 30 mV in cycles with code 1 or 7),
+  so the model's fixed c2 = 8 Cd2 / Cf2 = 1 does not hold at the cap corners. With a1, b2 and
+  c2 taken from the block runs (see Model), the agree run at slow gives 0.0076 LSB.

@@ -1,0 +1,139 @@
+# Robsig datasheet
+
+Robsig is a second-order, 9-level switched-capacitor delta-sigma modulator for SKY130 (sky130A).
+It converts a +/-1.0 V differential input at a 6.4 MHz clock over a 100 kHz band (OSR 32) and
+delivers a 9-level code (the count of ones in d[7:0]) each clock. The 8-unit capacitor feedback DAC
+is linearised by data weighted averaging (DWA), whose logic is synthesised on sky130_fd_sc_hd.
+Clock, references and bias come from outside the macro. All errors are untrimmed.
+
+## Block diagram
+
+```
+            cdac1 (8+8 x 100 fF, drawn)       cdac2 (0.4 pF + 8 x 25 fF a side)
+ vin ──►  [sample / DAC] ─► int1 ─ v1 ─► [sample / DAC] ─► int2 ─ v2 ─► quantizer ─ q[7:0]
+           ▲                ota1, Cf1 3.2 pF   ▲            ota2, Cf2 0.2 pF   8 comparators │
+           │                                   │                               + ladder      │
+           └──────── dac_driver x 8 ◄──────────┴───────────── d[7:0] ◄── DWA logic ◄─────────┘
+ clk ─► clkgen ─► ph1 ph1d ph2 ph2d phr      ibias ─► bias
+```
+
+The loop is v1[n+1] = v1[n] + 0.25 (u[n] - y[n]), v2[n+1] = v2[n] + 2 v1[n] - y[n] and
+y[n] = Q(v2[n] / 0.5), with u and y in full scale. The quantizer decides on the falling edge of
+ph1d, and the DWA logic rotates the thermometer code by its pointer into a latch that closes when
+ph2 rises, so the code is at the DAC drivers within the 5 ns gap before the integrate phase.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vinp, vinn | input | differential input, +/-1.0 V full scale around VCM |
+| vrefp, vrefn | input | references, VCM +/- 0.5 V |
+| vcm | input | common mode, VDD / 2 |
+| vcmi | input | integrator input common mode, 0.5 V |
+| ibias | input | 10 uA bias current into the pin |
+| clk | input | 6.4 MHz clock, high for the sampling half |
+| rst_n | input | low clears the DWA pointer and holds code 4 |
+| dwa_en | input | low holds the pointer at 0 (thermometer DAC) |
+| d[7:0] | output | the units fed back; the code is their count, valid while ph2 is high |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.62 to 1.98 V, single |
+| temperature | -40 to 85 C |
+| clock | 6.4 MHz |
+| corners simulated | tt 1.8 V 27 C; slow: ss, 1.62 V, -40 C (85 C for settling), res and cap high; fast: ff, 1.98 V, 85 C, res and cap low |
+
+## Results
+
+Each figure names the run that made it and whether it comes from the model, the schematic or the
+extracted cdac1 (the only drawn block). The model figures come from `signoff sim
+signoff/robsig.toml model --corner C` at tt, slow and fast, each nominal and with five mismatch
+samples, and the agree figures from `signoff sim signoff/robsig.toml agree --corner C --samples 0`
+at each corner. The model and agree benches run their block decks at the same corner and seed.
+The transistor figures come from the whole run `signoff run signoff/robsig.toml` of the circuit
+as it stands here, before the DWA logic was routed, except the DWA path, which was run again on
+the routed logic delays (`signoff sim signoff/robsig.toml dwa_path --corner tt,slow,fast`), and
+the settling and quantizer figures, whose decks now start from rest and were run again with
+`signoff sim` at the corners named. The CI run of each landing repeats every row at every
+corner.
+
+| figure | limit | result | run | source |
+|---|---|---|---|---|
+| SNDR at -3 dBFS, worst corner and mismatch sample | at least 72 dB | 76.16 dB (fast, sample 2 of 5); 76.71 dB at tt, 77.59 dB at slow | model bench at every corner with 5 samples | model |
+| SNDR at -3 dBFS, nominal, worst corner | at least 72 dB (own row) | 76.70 dB (fast); 77.52 dB tt, 77.95 dB slow | model bench at every corner | model |
+| SNDR at -3 dBFS, typical | at least 76 dB (stretch) | 77.52 dB (76.70 dB at fast) | model bench at tt | model |
+| SFDR, DWA on, 1 % unit mismatch injected | at least 85 dB (stretch) | 94.41 dB (92.43 dB at fast) | model bench at tt | model |
+| SFDR, DWA off, 1 % unit mismatch injected | | 61.84 dB | model bench at tt | model |
+| SNDR, DWA off, 1 % unit mismatch injected | | 57.05 dB | model bench at tt | model |
+| peak SNDR and its level | | 79.19 dB at -1.25 dBFS | model bench at tt | model |
+| maximum stable amplitude | | -0.5 dBFS (every corner) | model bench at every corner | model |
+| in-band input noise, .noise estimate | | 41 uV rms (33 uV slow, 49 uV fast) | noise deck of the model bench | schematic OTA, extracted cdac1 |
+| model against transistors, accumulated codes | at most 3 codes | 2 codes (every corner) | agree bench at every corner | model and extracted cdac1 |
+| agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 0 (every corner) | agree bench at every corner | model and extracted cdac1 |
+| agree run, one-cycle integrator state error | at most 0.1 LSB (own row) | 0.0227 LSB (fast); 0.0103 LSB tt, 0.0076 LSB slow | agree bench at every corner | model and extracted cdac1 |
+| model run with its block decks, CPU time | 2 CPU minutes | 97.5 CPU seconds at tt | model bench at tt without samples, idle machine | |
+| DC input at 0.25 FS, mean output | 0.24 to 0.26 FS (tt), 0.23 to 0.27 FS | 0.252 FS (tt) | whole run, dc | extracted cdac1 |
+| power at 1.8 V, 27 C | at most 2.5 mW | 0.742 mW | whole run, dc | extracted cdac1 |
+| start-up to settled common mode and codes | at most 32 cycles | 16 cycles (slow) | whole run, startup | extracted cdac1 |
+| OTA1 DC gain with its load | at least 60 dB | 66.7 dB (fast) | whole run, ota1_ac | schematic |
+| int1 settling at 60 ns, slow, -40 and 85 C | at most 0.05 % | 0.0331 % (slow, 85 C) | int1_settle at slow | extracted cdac1 |
+| unit deviation of the drawn array | at most 0.25 % | 0.0059 % (fast) | whole run, array_ac | extracted cdac1 |
+| DWA path, 1 mV overdrive, routed logic delays | at most 5 ns | 3.98 ns (slow), 4.42 ns at 1 uV | dwa_path at every corner | schematic and routed logic |
+| non-overlap gap | at least 5 ns | 6.06 ns (fast) | dwa_path at every corner | schematic |
+| DWA logic, routed, violations and slack | 0, at least 0 ns | 0 violations, setup 1.09 ns, hold 0.52 ns | dwa_flow (ORFS, sky130_fd_sc_hd) | routed logic |
+| quantizer threshold error, typical | at most 2 mV | 4.81 mV, unmet | quantizer at tt | schematic |
+
+![Model spectrum](model_spectrum.png)
+
+The plots are drawn by doc/plots.py from the nominal tt run of the model bench in the table.
+The spectrum is the model at tt with 1 % unit mismatch injected, DWA on and off. With DWA off the
+mismatch appears as harmonics and a raised floor in band. With DWA on it is moved to high
+frequencies, and the in-band floor is set by quantization and noise.
+
+![SNDR against input level](model_sndr_level.png)
+
+The loop overloads above about -0.5 dBFS, so the datasheet gives the maximum stable amplitude
+(the highest level at which the SNDR stays within 3 dB of its peak) instead of a full-scale SNDR.
+The model clips each integrator at the output range that its OTA's DC sweep shows, and after
+1.2 FS held for 200 cycles the codes return to 4 +/- 1 for good 6 cycles after the input
+returns to zero, with the typed-in parameters of tests/test_model.py, whose bound is 32 cycles.
+
+![OTA1 gain against output level](ota1_gain.png)
+
+![cdac1 layout](cdac1_layout.png)
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise is a .noise estimate. The noise deck holds
+the clocks at DC in each phase of the first integrator, integrates the held charge from 100 Hz to
+1 THz, and refers it to the input through the sampling capacitance. The sampling part is never
+taken below 2kT/Cs1, because the kit's low-threshold switch models give only 0.3 to 0.8 of kT/C.
+The second integrator's noise is not simulated; an estimate puts it at about a fifth of the
+first integrator's in band. The model adds the per-sample variance as a seeded Gaussian sequence.
+
+## Design decisions
+
+- The published design this follows is third order. Second order was chosen for stability
+  margin, because the 9-level quantizer and the 0.5 scaling of the second integrator keep the
+  loop stable to about -0.5 dBFS with ample SQNR at OSR 32.
+- Gain boosting was dropped. A folded cascode with long devices gives 66 to 71 dB over the
+  corners, which the model shows is enough.
+- A rail-to-rail input was dropped. The input is sampled on bottom plates through
+  complementary low-threshold switches, which conduct from 0.3 to 1.5 V at every corner.
+- The split supply became a single 1.8 V supply (1.62 to 1.98 V). The OTAs, switches and
+  logic all run from it, so the references and common modes sit inside that rail.
+
+## Corner crossings
+
+Each block's shortest bench was also run at ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -40 C and
+with the passives opposite to the transistors (`make crossings`). Every figure is in
+doc/crossings.md. All rows hold there except the quantizer threshold error.
+
+## Listed misses
+
+| item | figure | reason |
+|---|---|---|
+| quantizer_thresholds | 4.81 mV at tt against 2 mV | after five recorded attempts (74, 16, 6.7, 5.9 and 4.7 mV) a threshold gain of about 0.987 remains from the channel charge that the released sampling plates take from their input switches. The loop tolerates LSB/4 (31 mV), and the in-loop threshold row holds at 0.015 LSB. |
