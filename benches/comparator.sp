@@ -84,8 +84,11 @@ foreach overdrive 1e-3 1e-6
   end
   alter @vinp[pwl] = [ $pwl_p ]
   alter @vinn[pwl] = [ $pwl_n ]
+  * A 5 ps print step alone also caps the time step at 5 ps. A 20 ps cap gives the 1 mV times
+  * of the 5 ps cap within 0.3% and the 1 uV times within 1.5% at every corner (slow: 1.0812
+  * and 1.5222 ns against 1.0814 and 1.5256 ns), in about 40% of the time.
   let stop = 5 * period
-  tran 5p $&stop
+  tran 5p $&stop 0 20p
 
   let half = v(vdd)[0] / 2
   let worst = -1
@@ -147,6 +150,8 @@ while index < cases
 end
 alter @vinp[pwl] = [ $pwl_p ]
 alter @vinn[pwl] = [ $pwl_n ]
+* A 1 ns cap on the time step here flipped latches at their reset in 9 of the 70 decisions at
+* fast, so the step stays capped at the 0.1 ns print step.
 let stop = (cases + 1) * period
 tran 0.1n $&stop
 

@@ -21,10 +21,11 @@ for tool in make openroad yosys klayout magic sta python3; do
 done
 
 # ORFS
-# One thread keeps the run repeatable and within its share of the machine.
+# One thread keeps the run repeatable and within its share of the machine. ORFS's make does not
+# take the jobs of a parallel make that calls this script: its steps then ran out of order.
 rm -rf "$work" "$out/dwa_delays.spice"
 mkdir -p "$work"
-orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/dwa_config.mk" DWA_ROOT="$root"
+orfs=(env -u MAKEFLAGS -u MFLAGS make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/dwa_config.mk" DWA_ROOT="$root"
       WORK_HOME="$work" NUM_CORES=1)
 "${orfs[@]}" finish > "$out/orfs_finish.log" 2>&1 || fail "ORFS stopped, see $out/orfs_finish.log"
 "${orfs[@]}" drc > "$out/orfs_drc.log" 2>&1 || fail "KLayout DRC stopped, see $out/orfs_drc.log"

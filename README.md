@@ -44,7 +44,9 @@ fast, each nominal and with five mismatch samples, and the agree figures from `s
 signoff/robsig.toml agree --corner C --samples 0` at each corner. The settling and quantizer
 decks now start from rest, so their figures come from `signoff sim signoff/robsig.toml
 int1_settle --corner slow`, the same for int2_settle, and `signoff sim signoff/robsig.toml
-quantizer --corner C` at each corner. The DWA path comes from `signoff sim signoff/robsig.toml
+quantizer --corner C` at each corner, and the comparator, whose regeneration transient now
+caps its time step at 20 ps, from `signoff sim signoff/robsig.toml comparator --corner
+tt,slow,fast`. The DWA path comes from `signoff sim signoff/robsig.toml
 dwa_path --corner tt,slow,fast` on the routed logic delays. doc/datasheet.md has the same table
 with the model's plots.
 

@@ -213,6 +213,13 @@ Failures met on the way, with their cause and fix. Figures are from schematic ru
   load the DWA library: ngspice printed the error and went on, d stayed at zero, and the loop
   ran to the rails. The rows missed, but a row could as well pass on such a run, so the model
   and agree benches now fail any deck whose log says that a library could not be loaded.
+- The first CI run of the model, agree and flow benches took 30.9 minutes. signoff started the
+  runs in the order of the rows, and the comparator bench, an own row near the end, started at
+  19.7 minutes and took 6 minutes a corner, because its 5 ps print step also capped the time
+  step. Its regeneration transient now caps the step at 20 ps, which gives the same 1 mV
+  times within 0.3%, and the quantizer and comparator rows come first among the own rows. A
+  1 ns cap on its input-range transient flipped latches at their reset in 9 of 70 decisions at
+  fast, so that transient kept its 0.1 ns cap.
 
 ## DWA logic flow
 - signoff judges [[rebuilt]] before any bench runs and empties the run folders, so the flow
