@@ -1,3 +1,6 @@
+* Whole modulator with its supplies, references, bias, clock, reset and DWA enable, the fixture
+* that the dc and agree decks include. Each of those decks drives vinp_src and vinn_src, saves
+* its nodes and sets num_threads=1 in its own .control section.
 .include $ROOT/spice/dwa_delays.spice
 .include $ROOT/spice/dwa.spice
 .include $ROOT/spice/quantizer.spice

@@ -1,3 +1,5 @@
+"""Hann-window FFT of a code record: SNDR, SFDR and the spectrum in dBFS over 65,536 samples."""
+
 import argparse
 import math
 import sys

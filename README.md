@@ -33,29 +33,23 @@ in the latched d[7:0], which is the code that was fed back.
 
 ## Results
 
-The figures come from one run of `signoff run signoff/robsig.toml` (kind models) at the three
-corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low
-R and C), and from one run of `signoff run signoff/cdac1.toml` (kind analog) for the drawn array.
+Every row figure comes from the clean-clone CI run of commit 6142588 (`.ci/run`, 29.1 minutes),
+which ran `signoff run signoff/cdac1.toml` (kind analog, the drawn array) and `signoff run
+signoff/robsig.toml` (kind models) at the three corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V,
+-40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C), with the routed DWA logic delays.
 The worst corner is given. Every bench runs the schematic of each block except cdac1, which is
 the array drawn by layout/cdac1.py and extracted by Magic (capacitance only) wherever a bench
 instantiates it: dc, startup, int1_settle, array_ac, the agree run and the model's block decks.
-The model figures come from `signoff sim signoff/robsig.toml model --corner C` at tt, slow and
-fast, each nominal and with five mismatch samples, and the agree figures from `signoff sim
-signoff/robsig.toml agree --corner C --samples 0` at each corner. The settling and quantizer
-decks now start from rest, so their figures come from `signoff sim signoff/robsig.toml
-int1_settle --corner slow`, the same for int2_settle, and `signoff sim signoff/robsig.toml
-quantizer --corner C` at each corner, and the comparator, whose regeneration transient now
-caps its time step at 20 ps, from `signoff sim signoff/robsig.toml comparator --corner
-tt,slow,fast`. The DWA path comes from `signoff sim signoff/robsig.toml
-dwa_path --corner tt,slow,fast` on the routed logic delays. doc/datasheet.md has the same table
-with the model's plots.
+The model figures that no row judges (DWA off, peak SNDR, maximum stable amplitude, noise)
+come from `signoff sim signoff/robsig.toml model --corner tt`. doc/datasheet.md has the same
+table with the model's plots.
 
 | row | bench | limit | worst | corner | source |
 |---|---|---|---|---|---|
 | DC input at 0.25 FS, mean output, typical | dc | 0.24 to 0.26 FS | 0.252 FS | tt | schematic, extracted cdac1 |
 | the same at every corner | dc | 0.23 to 0.27 FS | 0.252 FS | tt | schematic, extracted cdac1 |
 | power at 1.8 V, 27 C | dc | at most 2.5 mW | 0.742 mW | tt | schematic, extracted cdac1 |
-| v2 outside the decided code's bin (own row) | dc | at most 0.25 LSB | 0.0154 LSB | fast | schematic, extracted cdac1 |
+| v2 outside the decided code's bin (own row) | dc | at most 0.25 LSB | 0.0109 LSB | fast | schematic, extracted cdac1 |
 | start-up, cycles to settled common mode and codes 4 +/- 1 | startup | at most 32 | 16 | slow | schematic, extracted cdac1 |
 | OTA1 DC gain with its integrator load | ota1_ac | at least 60 dB | 66.7 dB | fast | schematic |
 | OTA1 gain drop over +/-0.25 V a side (own row) | ota1_ac | at most 4 dB | 1.47 dB | slow | schematic |
@@ -75,15 +69,15 @@ with the model's plots.
 | DWA path at 1 mV overdrive, d_cosim lag included | dwa_path | at most 5 ns | 3.98 ns | slow | schematic, routed logic |
 | DWA path at 1 uV overdrive (own row) | dwa_path | at most 5 ns | 4.42 ns | slow | schematic, routed logic |
 | non-overlap gap | dwa_path | at least 5 ns | 6.06 ns | fast | schematic |
-| integrate phase width (own row) | clkgen | at least 65 ns | 69.4 ns | slow | schematic |
+| integrate phase width (own row) | clkgen | at least 65 ns | 69.35 ns | slow | schematic |
 | bottom-plate switch on-resistance, 0.3 to 1.5 V (own row) | switch_ron | at most 20 kohm | 16.8 kohm | slow | schematic |
 | comparator, 1 mV resolved (own row) | comparator | at most 1.2 ns | 1.08 ns | slow | schematic |
 | quantizer threshold error, int2 driving (own row) | quantizer | at most 2 mV | 4.81 mV, unmet | tt | schematic |
 | quantizer threshold error, five samples, mean plus 3 sigma (own row) | quantizer | at most 31.25 mV | 24.3 mV | fast | schematic |
 | model SNDR at -3 dBFS, five samples | model | at least 72 dB | 76.16 dB | fast, sample 2 | model |
 | model SNDR at -3 dBFS, nominal (own row) | model | at least 72 dB | 76.70 dB | fast | model |
-| model SNDR, typical (stretch) | model | at least 76 dB | 76.70 dB (77.52 dB at tt) | fast | model |
-| model SFDR, DWA on, 1% unit mismatch (stretch) | model | at least 85 dB | 92.43 dB | fast | model |
+| model SNDR, typical (stretch) | model | at least 76 dB | 77.52 dB | tt | model |
+| model SFDR, DWA on, 1% unit mismatch (stretch) | model | at least 85 dB | 94.41 dB | tt | model |
 | model against transistors, accumulated codes | agree | at most 3 codes | 2 codes | every corner | model, extracted cdac1 |
 | decisions the model's thresholds do not repeat (own row) | agree | at most 2 | 0 | every corner | model, extracted cdac1 |
 | one-cycle integrator state error (own row) | agree | at most 0.1 LSB | 0.0227 LSB | fast | model, extracted cdac1 |
@@ -95,10 +89,10 @@ The planted fault cascode_bias_slip (signoff/robsig.toml) drops OTA1's gain to a
 is caught by ota1_gain at every corner; layout_coupled_unit (signoff/cdac1.toml) moves one unit
 of the drawn array by 0.33 to 0.44% and is caught by array_match at every corner. fold_bias_slip
 shrinks OTA1's output range to about 0.39 V differential at tt while its gain at zero output
-stays near 64 dB, and the model's SNDR falls to 53.7 dB at tt (a patched copy run by hand
-with `signoff sim signoff/robsig.toml model --corner tt --samples 0`), against the
-model_sndr_nominal row. dwa_rotate_slip turns the middle shifter
-stage the wrong way and dwa_bench counts 8,508 failures.
+stays near 64 dB, and in the CI run's fault check the model's SNDR falls to 23.5 to 67.2 dB
+over the corners, against the 72 dB of the model_sndr_nominal row. dwa_rotate_slip turns the
+middle shifter stage the wrong way and dwa_bench counts 8,508 failures. All four faults were
+caught in the CI run named above.
 
 Each block's shortest bench was also run at five corner crossings outside CI (`make
 crossings`). doc/crossings.md has every figure. All rows hold there except the quantizer

@@ -49,42 +49,39 @@ ph2 rises, so the code is at the DAC drivers within the 5 ns gap before the inte
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or the
-extracted cdac1 (the only drawn block). The model figures come from `signoff sim
-signoff/robsig.toml model --corner C` at tt, slow and fast, each nominal and with five mismatch
-samples, and the agree figures from `signoff sim signoff/robsig.toml agree --corner C --samples 0`
-at each corner. The model and agree benches run their block decks at the same corner and seed.
-The transistor figures come from the whole run `signoff run signoff/robsig.toml` of the circuit
-as it stands here, before the DWA logic was routed, except the DWA path, which was run again on
-the routed logic delays (`signoff sim signoff/robsig.toml dwa_path --corner tt,slow,fast`), and
-the settling and quantizer figures, whose decks now start from rest and were run again with
-`signoff sim` at the corners named. The CI run of each landing repeats every row at every
-corner.
+extracted cdac1 (the only drawn block). "CI run" is the clean-clone CI run of commit 6142588
+(`.ci/run`, which ran `signoff run` on signoff/cdac1.toml and signoff/robsig.toml at every
+corner, with the routed DWA logic delays); it gives the worst figure of each row. The figures
+of other corners beside it, and the model figures that no row judges, come from `signoff sim
+signoff/robsig.toml model --corner C` (nominal and five samples) and `signoff sim
+signoff/robsig.toml agree --corner C --samples 0` of the same decks, whose worst figures equal
+the CI run's. The model and agree benches run their block decks at the same corner and seed.
 
 | figure | limit | result | run | source |
 |---|---|---|---|---|
-| SNDR at -3 dBFS, worst corner and mismatch sample | at least 72 dB | 76.16 dB (fast, sample 2 of 5); 76.71 dB at tt, 77.59 dB at slow | model bench at every corner with 5 samples | model |
-| SNDR at -3 dBFS, nominal, worst corner | at least 72 dB (own row) | 76.70 dB (fast); 77.52 dB tt, 77.95 dB slow | model bench at every corner | model |
-| SNDR at -3 dBFS, typical | at least 76 dB (stretch) | 77.52 dB (76.70 dB at fast) | model bench at tt | model |
-| SFDR, DWA on, 1 % unit mismatch injected | at least 85 dB (stretch) | 94.41 dB (92.43 dB at fast) | model bench at tt | model |
+| SNDR at -3 dBFS, worst corner and mismatch sample | at least 72 dB | 76.16 dB (fast, sample 2 of 5); 76.71 dB at tt, 77.59 dB at slow | CI run, model | model |
+| SNDR at -3 dBFS, nominal, worst corner | at least 72 dB (own row) | 76.70 dB (fast); 77.52 dB tt, 77.95 dB slow | CI run, model | model |
+| SNDR at -3 dBFS, typical | at least 76 dB (stretch) | 77.52 dB (tt) | CI run, model | model |
+| SFDR, DWA on, 1 % unit mismatch injected | at least 85 dB (stretch) | 94.41 dB (tt) | CI run, model | model |
 | SFDR, DWA off, 1 % unit mismatch injected | | 61.84 dB | model bench at tt | model |
 | SNDR, DWA off, 1 % unit mismatch injected | | 57.05 dB | model bench at tt | model |
 | peak SNDR and its level | | 79.19 dB at -1.25 dBFS | model bench at tt | model |
-| maximum stable amplitude | | -0.5 dBFS (every corner) | model bench at every corner | model |
+| maximum stable amplitude | | -0.5 dBFS (every corner) | model bench at each corner | model |
 | in-band input noise, .noise estimate | | 41 uV rms (33 uV slow, 49 uV fast) | noise deck of the model bench | schematic OTA, extracted cdac1 |
-| model against transistors, accumulated codes | at most 3 codes | 2 codes (every corner) | agree bench at every corner | model and extracted cdac1 |
-| agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 0 (every corner) | agree bench at every corner | model and extracted cdac1 |
-| agree run, one-cycle integrator state error | at most 0.1 LSB (own row) | 0.0227 LSB (fast); 0.0103 LSB tt, 0.0076 LSB slow | agree bench at every corner | model and extracted cdac1 |
-| model run with its block decks, CPU time | 2 CPU minutes | 97.5 CPU seconds at tt | model bench at tt without samples, idle machine | |
-| DC input at 0.25 FS, mean output | 0.24 to 0.26 FS (tt), 0.23 to 0.27 FS | 0.252 FS (tt) | whole run, dc | extracted cdac1 |
-| power at 1.8 V, 27 C | at most 2.5 mW | 0.742 mW | whole run, dc | extracted cdac1 |
-| start-up to settled common mode and codes | at most 32 cycles | 16 cycles (slow) | whole run, startup | extracted cdac1 |
-| OTA1 DC gain with its load | at least 60 dB | 66.7 dB (fast) | whole run, ota1_ac | schematic |
-| int1 settling at 60 ns, slow, -40 and 85 C | at most 0.05 % | 0.0331 % (slow, 85 C) | int1_settle at slow | extracted cdac1 |
-| unit deviation of the drawn array | at most 0.25 % | 0.0059 % (fast) | whole run, array_ac | extracted cdac1 |
-| DWA path, 1 mV overdrive, routed logic delays | at most 5 ns | 3.98 ns (slow), 4.42 ns at 1 uV | dwa_path at every corner | schematic and routed logic |
-| non-overlap gap | at least 5 ns | 6.06 ns (fast) | dwa_path at every corner | schematic |
-| DWA logic, routed, violations and slack | 0, at least 0 ns | 0 violations, setup 1.09 ns, hold 0.52 ns | dwa_flow (ORFS, sky130_fd_sc_hd) | routed logic |
-| quantizer threshold error, typical | at most 2 mV | 4.81 mV, unmet | quantizer at tt | schematic |
+| model against transistors, accumulated codes | at most 3 codes | 2 codes (every corner) | CI run, agree | model beside the schematic with extracted cdac1 |
+| agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 0 (every corner) | CI run, agree | model beside the schematic with extracted cdac1 |
+| agree run, one-cycle integrator state error | at most 0.1 LSB (own row) | 0.0227 LSB (fast); 0.0103 LSB tt, 0.0076 LSB slow | CI run, agree | model beside the schematic with extracted cdac1 |
+| model run with its block decks, CPU time | 2 CPU minutes | 97.5 CPU seconds at tt | `signoff sim signoff/robsig.toml model --corner tt --samples 0` on an idle machine | model and schematic block runs |
+| DC input at 0.25 FS, mean output | 0.24 to 0.26 FS (tt), 0.23 to 0.27 FS | 0.252 FS (tt) | CI run, dc | schematic, extracted cdac1 |
+| power at 1.8 V, 27 C | at most 2.5 mW | 0.742 mW | CI run, dc | schematic, extracted cdac1 |
+| start-up to settled common mode and codes | at most 32 cycles | 16 cycles (slow) | CI run, startup | schematic, extracted cdac1 |
+| OTA1 DC gain with its load | at least 60 dB | 66.7 dB (fast) | CI run, ota1_ac | schematic |
+| int1 settling at 60 ns, slow, -40 and 85 C | at most 0.05 % | 0.0331 % (slow, 85 C) | CI run, int1_settle | schematic, extracted cdac1 |
+| unit deviation of the drawn array | at most 0.25 % | 0.0059 % (fast) | CI run, array_ac | extracted cdac1 |
+| DWA path, 1 mV overdrive, routed logic delays | at most 5 ns | 3.98 ns (slow), 4.42 ns at 1 uV | CI run, dwa_path | schematic and routed logic |
+| non-overlap gap | at least 5 ns | 6.06 ns (fast) | CI run, dwa_path | schematic |
+| DWA logic, routed, violations and slack | 0, at least 0 ns | 0 violations, setup 1.09 ns, hold 0.52 ns | CI run, dwa_flow (ORFS, sky130_fd_sc_hd) | routed logic |
+| quantizer threshold error, typical | at most 2 mV | 4.81 mV, unmet | CI run, quantizer | schematic |
 
 ![Model spectrum](model_spectrum.png)
 

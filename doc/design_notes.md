@@ -220,6 +220,10 @@ Failures met on the way, with their cause and fix. Figures are from schematic ru
   times within 0.3%, and the quantizer and comparator rows come first among the own rows. A
   1 ns cap on its input-range transient flipped latches at their reset in 9 of 70 decisions at
   fast, so that transient kept its 0.1 ns cap.
+- Building the four parts side by side with `make -j 4` stopped the DWA flow at once: ORFS's
+  make took the jobs of the calling make and asked for 2_1_floorplan.sdc before it was made.
+  flow/dwa_flow.sh now calls ORFS without the caller's MAKEFLAGS, and the routed delays came
+  out equal to the committed ones. The next CI run took 29.1 minutes.
 
 ## DWA logic flow
 - signoff judges [[rebuilt]] before any bench runs and empties the run folders, so the flow
