@@ -1,32 +1,40 @@
 SIGNOFF_CONFIG := signoff/robsig.toml
-PYTHON ?= python3
 
-.PHONY: all typical test signoff tables cpu clean
+.PHONY: all typical test signoff configs tables cpu clean
 
 all: dwa layout model dwa-flow
 
+include mk/setup.mk
 include mk/dwa.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
 
 # MAIN RUN
-typical: dwa layout
+typical: tools-typical venv dwa layout
 	signoff sim $(SIGNOFF_CONFIG) dc --corner tt
 
-test: dwa model
+test: tools-test venv dwa model
 	$(PYTHON) -m pytest -q tests
 
-signoff: dwa layout model dwa-flow
-	signoff run signoff/cdac1.toml
-	signoff run $(SIGNOFF_CONFIG)
+# SIGNOFF
+# The configurations run side by side, each into its own log, which is printed when it ends.
+CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+
+signoff: configs
 	cat signoff/pending
+
+configs: $(patsubst signoff/%.toml,run-%,$(CONFIGS))
+
+run-%: tools-signoff venv dwa layout model dwa-flow
+	@mkdir -p build
+	@signoff run signoff/$*.toml > build/signoff-$*.log 2>&1; status=$$?; cat build/signoff-$*.log; exit $$status
 
 tables:
 	$(PYTHON) tables/sweep.py
 
 # CPU TIME OF THE WHOLE RUNS
-cpu: dwa layout model
+cpu: tools-typical venv dwa layout model
 	signoff sim $(SIGNOFF_CONFIG) dc --corner tt > build/cpu_dc.log
 	signoff sim $(SIGNOFF_CONFIG) startup --corner tt > build/cpu_startup.log
 	signoff sim $(SIGNOFF_CONFIG) model --corner tt --samples 0 > build/cpu_model.log
