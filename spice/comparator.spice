@@ -11,10 +11,14 @@ XCsp gate_p plate_p sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 ; 400 fF, carries
 XCsn gate_n plate_n sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 ; 400 fF
 XChp gate_p vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 100 fF hold, so the gates stay up when the pair turns on
 XChn gate_n vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 100 fF hold
-XMsig_p plate_p ph1 inp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; smallest, the plate tracks v2 within ph1
-XMsig_pp plate_p ph1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; smallest, its charge scales the thresholds
-XMsig_n plate_n ph1 inn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XMsig_np plate_n ph1b inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMsig_p plate_p ph1 inp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; twice the smallest, so the half-size dummy can be drawn
+XMsig_pp plate_p ph1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; twice the smallest, as the nfet
+XMsig_n plate_n ph1 inn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMsig_np plate_n ph1b inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMdum_p plate_p ph1b plate_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half-size dummy, takes back the half of the nfet's channel charge left on the plate
+XMdum_pp plate_p ph1 plate_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half-size dummy, as for the nfet
+XMdum_n plate_n ph1b plate_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMdum_np plate_n ph1 plate_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMtap_p plate_p ph2d refp vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; clears the kick on the plate to 1 uV within ph2 at slow
 XMtap_pp plate_p ph2db refp vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 XMtap_n plate_n ph2d refn vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
@@ -23,10 +27,6 @@ XMclear_p gate_p ph2 vclear vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4
 XMclear_pp gate_p ph2b vclear vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; with the nfet, clears the last kick to 1 uV within ph2 at slow
 XMclear_n gate_n ph2 vclear vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XMclear_np gate_n ph2b vclear vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-Cw_plate_p plate_p vss 2f ; wire
-Cw_plate_n plate_n vss 2f ; wire
-Cw_gate_p gate_p vss 2f ; wire
-Cw_gate_n gate_n vss 2f ; wire
 
 * EVALUATE CLOCK
 * evaluate = nor(ph1d, phr), from the ph1d fall until phr rises in the integrate phase. The
@@ -36,26 +36,19 @@ XMevn1 evaluate ph1d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 
 XMevn2 evaluate phr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; reset edge is not timed
 XMevp1 evaluate_mid phr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; series pair, fast tail turn-on
 XMevp2 evaluate ph1d evaluate_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; series pair, fast tail turn-on
-Cw_evaluate evaluate vss 10f ; wire
-Cw_evaluate_mid evaluate_mid vss 2f ; wire
 
 * TAIL
 XMtail tail evaluate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; 1 mV resolved in 1.1 ns at slow
-Cw_tail tail vss 2f ; wire
 
 * INPUT PAIR
 XMinp set_drain gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; 3 um2, 4.5 mV sigma, 5.9 mV at v2 through the capacitors
 XMinn reset_drain gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; 3 um2
-Cw_set_drain set_drain vss 2f ; wire
-Cw_reset_drain reset_drain vss 2f ; wire
 
 * REGENERATIVE LATCH
 XMlatchn_set set_bar reset_bar set_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; regeneration gm
 XMlatchn_reset reset_bar set_bar reset_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; regeneration gm
 XMlatchp_set set_bar reset_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; low vth, joins early at 1.62 V
 XMlatchp_reset reset_bar set_bar vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; low vth, joins early at 1.62 V
-Cw_set_bar set_bar vss 2f ; wire
-Cw_reset_bar reset_bar vss 2f ; wire
 
 * PRECHARGE
 * The drains are precharged strongly and the latch nodes weakly. A latch node that rose
@@ -79,10 +72,6 @@ XMbufn_reset reset reset_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 
 XMbufg_reset reset ph2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; holds reset low in ph2
 XMbufp_reset reset_mid ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series enable
 XMbufq_reset reset reset_bar reset_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series pair, trips near 0.7 V
-Cw_set_mid set_mid vss 2f ; wire
-Cw_reset_mid reset_mid vss 2f ; wire
-Cw_set set vss 2f ; wire
-Cw_reset reset vss 2f ; wire
 
 * SR LATCH
 * qb = nor(set, q)
@@ -95,9 +84,5 @@ XMsr2n1 q reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.
 XMsr2n2 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; hold only
 XMsr2p1 q_mid reset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; series pull-up
 XMsr2p2 q qb q_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; series pull-up
-Cw_qb_mid qb_mid vss 2f ; wire
-Cw_q_mid q_mid vss 2f ; wire
-Cw_q q vss 5f ; wire to the logic bridge
-Cw_qb qb vss 2f ; wire
 
 .ends comparator

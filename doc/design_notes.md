@@ -88,8 +88,14 @@ Failures met on the way, with their cause and fix. Figures are from schematic ru
   plate voltage, so the thresholds shrink by a few percent: +/-421 mV for +/-437.5 mV with an
   0.84 um pfet, 100 fF sampling and 50 fF hold capacitors, 5.9 mV worst error at tt with the
   smallest pfet, 200 fF sampling and 100 fF hold capacitors, and 4.7 mV with 400 fF sampling
-  capacitors. The own row quantizer_thresholds (2 mV) stays pending with that figure. A
-  quantizer gain of 0.987 does not matter to the loop, and the in-loop row holds LSB/4.
+  capacitors, when quantizer_thresholds (2 mV) was pending at 4.8 mV in CI. A quantizer
+  gain of 0.987 does not matter to the loop, and the in-loop row holds LSB/4.
+- Half-size dummy switches on the plates, clocked against the input switches and shorted
+  across, take back the channel charge that the released plates kept. The kit's smallest
+  width is 0.42 um, so the input switches went to 0.84 um to give the dummies half their
+  size. The largest threshold error fell from 4.8 to 1.37 mV at tt (quantizer bench,
+  schematic, `signoff sim signoff/robsig.toml quantizer --corner tt --samples 0`), within the
+  2 mV row, and this is the circuit that was drawn.
 - Clearing the gates to VREFP instead of VCM gave the pair more overdrive, but the pair then
   conducted in reset and coupled both gates through the floating tail, and the thresholds
   moved by up to 47 mV. The gates are cleared to VCM through a transmission gate, because the
