@@ -51,6 +51,16 @@ Cq_middle q_middle 0 10f ; logic pins
 Cq_upper q_upper 0 10f ; logic pins
 Cq_lower q_lower 0 10f ; logic pins
 
+* LATCH NODE PROBES
+* A fourth comparator is held in reset (phr and ph2 high) and takes the AC probes.
+Xcap cm cm ref_mid ref_mid ref_mid 0 vdd vdd 0 vdd 0 0 vdd q_cap qb_cap vdd 0 comparator
+Cq_cap q_cap 0 10f
+Cqb_cap qb_cap 0 10f
+Iprobe_set_drain 0 xcap.set_drain dc 0 ac 0
+Iprobe_reset_drain 0 xcap.reset_drain dc 0 ac 0
+Iprobe_set_bar 0 xcap.set_bar dc 0 ac 0
+Iprobe_reset_bar 0 xcap.reset_bar dc 0 ac 0
+
 .control
 set num_threads=1
 save v(vdd) v(ph1d) v(q_middle) v(q_upper) v(q_lower)
@@ -199,6 +209,29 @@ end
 echo "regen_1mv_ns = $&regen_1mv_ns"
 echo "regen_1uv_ns = $&regen_1uv_ns"
 echo "range_failures = $&failures"
+
+* LATCH NODE CAPACITANCE
+* Each node takes 1 A at 100 MHz in turn. Its total capacitance, devices and wiring, is
+* the imaginary part of 1/v over 2 pi f.
+save v(xcap.set_drain) v(xcap.reset_drain) v(xcap.set_bar) v(xcap.reset_bar)
+setplot const
+let node_ff = vector(4)
+let index = 0
+foreach node set_drain reset_drain set_bar reset_bar
+  alter iprobe_$node acmag = 1
+  ac lin 1 100meg 100meg
+  alter iprobe_$node acmag = 0
+  let value = imag(1 / v(xcap.$node)) / (2 * pi * 100e6) * 1e15
+  set value = "$&value"
+  echo "{$node}_ff = $value"
+  setplot const
+  let node_ff[index] = $value
+  let index = index + 1
+end
+let drain_mismatch_pct = 200 * abs(node_ff[0] - node_ff[1]) / (node_ff[0] + node_ff[1])
+let bar_mismatch_pct = 200 * abs(node_ff[2] - node_ff[3]) / (node_ff[2] + node_ff[3])
+echo "drain_mismatch_pct = $&drain_mismatch_pct"
+echo "bar_mismatch_pct = $&bar_mismatch_pct"
 .endc
 
 .end

@@ -26,16 +26,4 @@ XMtopp topp bias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=24 as=9.425 ad=8.7 
 XMtopn topn bias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=24 as=9.425 ad=8.7 ps=72.54 pd=66.96 ; 30 uA
 XMpcasp outp vbpc topp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 as=20.3 ad=17.4 ps=144.1 pd=123.5 ; 30 uA at 0.25 uA/um, gm/ID 14, l = 1 for gm/gds near 60
 XMpcasn outn vbpc topn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 as=20.3 ad=17.4 ps=144.1 pd=123.5 ; 30 uA at 0.25 uA/um, gm/ID 14, l = 1 for gm/gds near 60
-
-* WIRE
-Cw_vbnc vbnc vss 2f ; wire
-Cw_nrep nrep vss 2f ; wire
-Cw_prep prep vss 2f ; wire
-Cw_vbpc vbpc vss 2f ; wire
-Cw_nsink nsink vss 2f ; wire
-Cw_tail tail vss 2f ; wire
-Cw_foldp foldp vss 2f ; wire
-Cw_foldn foldn vss 2f ; wire
-Cw_topp topp vss 2f ; wire
-Cw_topn topn vss 2f ; wire
 .ends ota1

@@ -1,0 +1,146 @@
+"""Rewrites Magic's merged extraction of a cell for simulation: layout/merge_fingers.py MAGIC.spice SCHEMATIC.spice OUT.spice."""
+
+import re
+import sys
+from pathlib import Path
+
+SIZE = re.compile(r"^(w|l|nf|ad|as|pd|ps|m)=([0-9.eE+-]+)$", re.IGNORECASE)
+SCALED = ("w", "ad", "as", "pd", "ps")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    """Joins continuation lines and drops comments and blank lines."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation with nothing before it: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def schematic_ports(text, cell):
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            return words[2:]
+    raise NetlistError(f"no .subckt {cell} in the schematic")
+
+
+def net(name):
+    """Magic's generated names end in '#', which the decks never need."""
+    return name.rstrip("#")
+
+
+def device(words):
+    """One kit device; a device that Magic merged from N fingers (M=N) becomes one device of
+    the fingers' total width and N times their nf, so that the kit draws its mismatch for
+    the whole area."""
+    sizes, nets = {}, []
+    for word in words[1:]:
+        match = SIZE.match(word)
+        if match:
+            key = match.group(1).lower()
+            if key in sizes:
+                raise NetlistError(f"{key} given twice: {' '.join(words)}")
+            sizes[key] = float(match.group(2))
+        elif "=" in word:
+            raise NetlistError(f"unknown parameter {word!r}: {' '.join(words)}")
+        else:
+            nets.append(word)
+    if len(nets) < 3 or not nets[-1].startswith("sky130_fd_pr__"):
+        raise NetlistError(f"not a kit device: {' '.join(words)}")
+    model = nets.pop()
+    copies = sizes.pop("m", 1.0)
+    if copies != int(copies) or copies < 1:
+        raise NetlistError(f"M={copies} is not a count of fingers: {' '.join(words)}")
+    copies = int(copies)
+    if copies > 1:
+        if "cap_mim" in model or "res_" in model:
+            raise NetlistError(f"a merged {model} cannot carry a total width: {' '.join(words)}")
+        for key in SCALED:
+            if key in sizes:
+                sizes[key] *= copies
+        sizes["nf"] = sizes.get("nf", 1.0) * copies
+    text = " ".join([words[0]] + [net(name) for name in nets] + [model])
+    order = ("ad", "pd", "as", "ps", "w", "l", "nf")
+    return text + "".join(f" {key}={sizes[key]:.6g}" for key in order if key in sizes)
+
+
+def capacitor(words):
+    if len(words) != 4:
+        raise NetlistError(f"a capacitor needs two nets and a value: {' '.join(words)}")
+    value = words[3]
+    if not re.match(r"^[0-9.eE+-]+[fpa]?$", value):
+        raise NetlistError(f"unreadable capacitance {value!r}")
+    if float(value.rstrip("fpa")) == 0:
+        return None
+    return " ".join([words[0], net(words[1]), net(words[2]), value])
+
+
+def rewrite(magic_text, schematic_text, cell):
+    ports = schematic_ports(schematic_text, cell)
+    body, found, ended, merged = [], None, False, 0
+    for line in logical_lines(magic_text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if found is not None:
+                raise NetlistError("more than one .subckt in the extraction")
+            found = [net(name) for name in words[2:]]
+            if words[1] != cell:
+                raise NetlistError(f"the extraction is of {words[1]}, not {cell}")
+        elif head == ".ends":
+            ended = True
+        elif found is None or ended:
+            raise NetlistError(f"line outside the subcircuit: {line!r}")
+        elif head.startswith("x"):
+            merged += any(re.match(r"^m=([0-9.]+)$", word, re.IGNORECASE) and float(word[2:]) > 1 for word in words)
+            body.append(device(words))
+        elif head.startswith("c"):
+            text = capacitor(words)
+            if text:
+                body.append(text)
+        else:
+            raise NetlistError(f"unexpected element: {line!r}")
+    if found is None or not ended:
+        raise NetlistError("the extraction holds no whole subcircuit")
+    missing = [port for port in ports if port not in found]
+    extra = [port for port in found if port not in ports]
+    if missing or extra:
+        raise NetlistError(f"ports differ from the schematic: missing {missing}, not in the schematic {extra}")
+    names = [line.split()[0] for line in body]
+    if len(set(names)) != len(names):
+        raise NetlistError("element names repeat")
+    head = [f"* {cell}, extracted by Magic with parallel devices merged (generated by layout/merge_fingers.py)",
+            f".subckt {cell} " + " ".join(ports)]
+    return "\n".join(head + body + [f".ends {cell}", ""]), merged
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__, file=sys.stderr)
+        return 2
+    magic, schematic, out = (Path(name) for name in argv[1:])
+    cell = out.name.split(".")[0]
+    try:
+        text, merged = rewrite(magic.read_text(), schematic.read_text(), cell)
+    except (OSError, NetlistError) as problem:
+        print(f"merge_fingers: {problem}", file=sys.stderr)
+        return 1
+    out.write_text(text)
+    print(f"merge_fingers: wrote {out}, {merged} merged devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,7 +1,8 @@
 # Test inputs
 
-The records here are generated, except the cpu_*.log files, which are typed in, and
-missing_cosim.sp, a hand-written deck whose logic library is not built.
+The records here are generated, except the cpu_*.log files and the merge_*.spice netlists
+(a small Magic extraction with merged fingers, its schematic and three damaged copies), which
+are typed in, and missing_cosim.sp, a hand-written deck whose logic library is not built.
 
 | files | generator |
 |---|---|
