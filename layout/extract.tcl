@@ -1,8 +1,16 @@
 # Capacitance-only extraction with parallel devices merged, for a cell's extracted key.
+# The cell is flattened first. Extracted through the generator subcells, a diffusion shared
+# across a subcell edge was counted twice on some nodes and once on their mirror images
+# (the comparator's reset_drain carried 2.9 um2 against 2.03 um2 on set_drain).
 crashbackups stop
 if {[catch {
     drc off
     gds read $env(GDS)
+    load $env(CELL)
+    flatten flat_cell
+    load flat_cell
+    cellname delete $env(CELL)
+    cellname rename flat_cell $env(CELL)
     load $env(CELL)
     select top cell
     expand
