@@ -6,19 +6,22 @@ load comparator
 
 # HELPERS
 # The right half is drawn in its own coordinates and the left half is its mirror image, so
-# every x below passes through the mirror sign.
+# every x below passes through the mirror sign. xoff and yoff move a group drawn in its own
+# coordinates: the rows under the input pair and the evaluate NOR.
 set mirror 1
+set xoff 0
+set yoff 0
 
 proc grid {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    global mirror
-    set a [grid [expr {$mirror * $x1}]]
-    set b [grid [expr {$mirror * $x2}]]
+    global mirror xoff yoff
+    set a [grid [expr {$mirror * $x1 + $xoff}]]
+    set b [grid [expr {$mirror * $x2 + $xoff}]]
     if {$a > $b} {lassign [list $a $b] b a}
-    box values ${a}um [grid $y1]um ${b}um [grid $y2]um
+    box values ${a}um [grid [expr {$y1 + $yoff}]]um ${b}um [grid [expr {$y2 + $yoff}]]um
     paint $layer
 }
 
@@ -59,8 +62,9 @@ proc via3 {x y} {
 }
 
 proc name {net layer x y} {
-    global mirror ports
-    set x [expr {$mirror * $x}]
+    global mirror ports xoff yoff
+    set x [expr {$mirror * $x + $xoff}]
+    set y [expr {$y + $yoff}]
     box values [grid [expr {$x - 0.05}]]um [grid [expr {$y - 0.05}]]um [grid [expr {$x + 0.05}]]um [grid [expr {$y + 0.05}]]um
     label $net c $layer
     if {[lsearch $ports $net] >= 0} {
@@ -72,7 +76,7 @@ proc name {net layer x y} {
 # side only (top, or bottom when flipped) so that the diffusion strips leave by the other.
 array set cells {}
 proc device {inst model w l nf x y flip tie} {
-    global mirror cells
+    global mirror cells xoff yoff
     set key "$model $w $l $nf $tie"
     if {![info exists cells($key)]} {
         set p [sky130::${model}_defaults]
@@ -89,7 +93,7 @@ proc device {inst model w l nf x y flip tie} {
     }
     set orient [lindex {0 v h 180} [expr {($mirror < 0 ? 2 : 0) + ($flip ? 1 : 0)}]]
     box values 0 0 0 0
-    getcell $cells($key) $orient child 0 0 parent [grid [expr {$mirror * $x}]]um [grid $y]um
+    getcell $cells($key) $orient child 0 0 parent [grid [expr {$mirror * $x + $xoff}]]um [grid [expr {$y + $yoff}]]um
     identify $inst
 }
 
@@ -119,19 +123,19 @@ set xc [expr {$xa - 0.22}]
 set vss_in 0.45
 set vdd_out 7.4
 set vss_out 8.1
-set eval_x 8.8
+set eval_x 9.4        ;# 0.9 um clear of vss_out, so evaluate couples little to it
 set vss_far 27.2
 set vdd_far 27.9
 set ph2_far 28.6
 set edge 29.0
-set vss_rail -49.2
-set vdd_rail -50.0
-set eval_low -48.3
+set vss_rail -39.2
+set vdd_rail -40.0
+set drop -3.0        ;# the rows under the input pair, moved down for its 6 um fingers
 
 # One half of the comparator. Side 1 is the reset side (gate_n, Minn), side -1 its mirror.
 proc half {side} {
     global mirror xa xb xc vss_in vdd_out vss_out eval_x vss_far vdd_far ph2_far edge
-    global vss_rail vdd_rail eval_low
+    global vss_rail vdd_rail drop yoff
     set mirror $side
     if {$side > 0} {
         set s n; set t reset; set o set; set out q; set in qb; set sr sr2
@@ -205,20 +209,21 @@ proc half {side} {
     # Each pair device has its drain on the middle strip, so both drains see the same
     # diffusion. The tail is split in two halves beside the pair, where evaluate can reach
     # its gate from the outside.
-    set y1 -2.5
-    device Min$s sky130_fd_pr__nfet_01v8_lvt 3 0.5 2 $xa $y1 0 gl
+    set y1 -4.0
+    set pitch 0.64       ;# strip to strip at l = 0.35
+    device Min$s sky130_fd_pr__nfet_01v8_lvt 6 0.35 2 $xa $y1 0 gl
     device Mtail_$s sky130_fd_pr__nfet_01v8 5 0.15 1 $xb -1.585 1 gr
     hwire m1 [expr {$xa - 0.625}] [expr {$xa + 0.625}] -0.88 0.23
     vwire m1 2.775 -0.88 -0.2
     via1 2.775 -0.2
     via2 2.775 -0.2
     via3 2.775 -0.2
-    foreach x [list [expr {$xa - 0.79}] [expr {$xa + 0.79}] [expr {$xb - 0.22}]] {
+    foreach x [list [expr {$xa - $pitch}] [expr {$xa + $pitch}] [expr {$xb - 0.22}]] {
         via1 $x -3.1
     }
     hwire m2 0 $xb -3.1
-    via1 [expr {$xa - 1.36}] -2.5
-    hwire m2 $vss_in [expr {$xa - 1.36}] -2.5
+    via1 [expr {$xa - $pitch - 0.57}] -2.5
+    hwire m2 $vss_in [expr {$xa - $pitch - 0.57}] -2.5
     via2 $vss_in -2.5
     foreach x [list [expr {$xb + 0.22}] [expr {$xb + 0.79}]] {
         via1 $x -1.6
@@ -230,6 +235,8 @@ proc half {side} {
     via2 $eval_x -4.205
 
     # LATCH
+    # Everything from here down is drawn in the coordinates of the 3 um pair and moved down.
+    set yoff $drop
     # The latch nfet sits under the pair drain with its gate facing the latch pfet gate. The
     # two latch nodes cross the axis on metal2 at c1 and c2, each under the other's metal3.
     set y2 -7.2
@@ -371,18 +378,20 @@ proc half {side} {
     name $out m3 3.5 -31.0
 
     # SUPPLY AND CLOCK SPINES
+    # In the cell's own coordinates again. The evaluate spine ends at the last precharge gate.
+    set yoff 0
     vwire m3 $vss_in -2.5 $vss_rail 0.4
-    vwire m3 $vdd_out -6.5 $vdd_rail 0.4
+    vwire m3 $vdd_out [expr {-6.5 + $drop}] $vdd_rail 0.4
     vwire m3 $vss_out -1.6 $vss_rail 0.4
-    vwire m3 $eval_x -4.205 $eval_low 0.4
+    vwire m3 $eval_x -4.205 [expr {-11.25 + $drop}] 0.4
     vwire m3 $vss_far 24.6 $vss_rail 0.4
     vwire m3 $vdd_far 25.2 $vdd_rail 0.4
-    vwire m3 $ph2_far 27.8 -21.7 0.4
+    vwire m3 $ph2_far 27.8 [expr {-21.7 + $drop}] 0.4
     via2 $vss_far 24.6
     via2 $vdd_far 25.2
     via2 $ph2_far 27.8
     foreach {x y} [list $vss_in $vss_rail $vss_out $vss_rail $vss_far $vss_rail \
-        $vdd_out $vdd_rail $vdd_far $vdd_rail $eval_x $eval_low $eval_x -39.5] {
+        $vdd_out $vdd_rail $vdd_far $vdd_rail] {
         via2 $x $y
     }
 }
@@ -407,8 +416,15 @@ name vss m2 0.0 $vss_rail
 name vdd m2 0.0 $vdd_rail
 
 # EVALUATE CLOCK
-# The NOR sits below the SR latch, away from the latch nodes, and drives both evaluate
-# spines along the bottom.
+# The NOR sits beside the right tail, so evaluate runs 14 um from the NOR to the far tail
+# on one metal2 line and each spine ends at its side's precharge gates (the NOR below the SR
+# latch gave evaluate 26.6 fF of wiring and 0.48 ns more at slow). It is drawn in the
+# coordinates that it had there and moved by xoff and yoff, which put its evaluate line on
+# the tails' gate line.
+set nor_x 12.0
+set nor_y 35.295
+set xoff $nor_x
+set yoff $nor_y
 device Mevp1 sky130_fd_pr__pfet_01v8 8 0.15 1 -1.055 -40.3 1 gl
 device Mevp2 sky130_fd_pr__pfet_01v8 8 0.15 1 1.055 -40.3 1 gr
 device Mevn2 sky130_fd_pr__nfet_01v8 1 0.15 1 -1.055 -47.05 0 gl
@@ -419,30 +435,41 @@ foreach x {-0.835 0.835} {
 hwire m2 -0.835 0.835 -38.9
 name evaluate_mid m2 0.0 -38.9
 via1 1.275 -39.5
-hwire m2 -$eval_x $eval_x -39.5
-name evaluate m2 -4.0 -39.5
-foreach x {-1.275 -1.845} {
+foreach x {-1.275 -1.845 1.845} {
     via1 $x -37.0
 }
-hwire m2 -$vdd_out -1.275 -37.0
-via2 -$vdd_out -37.0
-via1 1.845 -37.0
-hwire m2 1.845 $vdd_out -37.0
-via2 $vdd_out -37.0
+hwire m2 -1.845 1.845 -37.0
 foreach x {-1.055 1.055} {
     vwire m1 $x -44.44 -46.43
 }
 name phr m1 -1.055 -45.4
 name ph1d m1 1.055 -45.4
 foreach x {-0.835 0.835} {
-    vwire m1 $x -47.705 $eval_low
-    via1 $x $eval_low
+    vwire m1 $x -47.705 -48.9
+    via1 $x -48.9
 }
-hwire m2 -$eval_x $eval_x $eval_low
+hwire m2 -0.835 0.835 -48.9
 foreach x {-1.845 -1.275 1.275 1.845} {
-    vwire m1 $x -47.05 $vss_rail
-    via1 $x $vss_rail
+    vwire m1 $x -47.05 -49.7
+    via1 $x -49.7
 }
+hwire m2 -1.845 1.845 -49.7
+
+# Its lines to the spines, in the cell's own coordinates
+set xoff 0
+set yoff 0
+set evaluate_y [expr {-39.5 + $nor_y}]
+hwire m2 -$eval_x [expr {$nor_x + 1.275}] $evaluate_y
+name evaluate m2 -4.0 $evaluate_y
+set y [expr {-48.9 + $nor_y}]
+hwire m2 $eval_x [expr {$nor_x + 0.835}] $y
+via2 $eval_x $y
+set y [expr {-37.0 + $nor_y}]
+hwire m2 [expr {$nor_x + 1.845}] $vdd_far $y
+via2 $vdd_far $y
+set y [expr {-49.7 + $nor_y}]
+hwire m2 [expr {$nor_x + 1.845}] $vss_far $y
+via2 $vss_far $y
 
 gds write $env(OUT)
 quit -noprompt

@@ -41,8 +41,8 @@ XMevp2 evaluate ph1d evaluate_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32
 XMtail tail evaluate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; 1 mV resolved in 1.1 ns at slow
 
 * INPUT PAIR
-XMinp set_drain gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; 3 um2, 4.5 mV sigma, 5.9 mV at v2 through the capacitors
-XMinn reset_drain gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; 3 um2
+XMinp set_drain gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 ; two 6 um fingers, drain between them; 4.2 um2, 3.8 mV sigma
+XMinn reset_drain gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58 ; 6 um fingers, as the kit's model is weaker in 3 um ones
 
 * REGENERATIVE LATCH
 XMlatchn_set set_bar reset_bar set_drain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; regeneration gm
