@@ -16,27 +16,45 @@ Rref_low ref_low_src ref_low 25
 Cref_low ref_low 0 100p
 
 * CLOCK
-* The clock generator makes the phases, so the sampling, release and reset edges are the
-* loop's. CLK is high for the sampling half and the comparators fire on the ph1d fall.
-Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
-Rclk clk_src clk 50
-Cclk clk 0 50f ; pad and wire
-Ibias ib 0 10u
-Rbias ib 0 1meg
-Xclkgen clk ib ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd 0 clkgen
+* Ideal phases with the clock generator's typical timing (clkgen bench, tt, third cycle),
+* so that this bench holds the comparator alone. Each pulse is written as its mid-swing
+* times less half its 0.15 ns ramp: ph1 3.89 to 78.67 ns, ph1d 4.68 to 79.40 ns, ph2 85.95
+* to 156.84 ns, ph2d 86.62 to 157.52 ns, and phr low from 78.61 to 87.60 ns. Each source
+* drives the loop's switch gate load through 200 ohm, which rounds the ramp to about
+* 0.2 ns from 10 to 90%, as the generator's slowest edge (0.19 ns); with 50 ohm the
+* transient stalled at the phr edge at slow. The loop's clock generator drives the
+* comparator in the dwa_path and quantizer benches.
+Vph1 ph1_src 0 pulse(0 {vdd} 3.815n 0.15n 0.15n 74.63n {period})
+Rph1 ph1_src ph1 200
+Vph1b ph1b_src 0 pulse({vdd} 0 3.815n 0.15n 0.15n 74.63n {period})
+Rph1b ph1b_src ph1b 200
+Vph1d ph1d_src 0 pulse(0 {vdd} 4.605n 0.15n 0.15n 74.57n {period})
+Rph1d ph1d_src ph1d 200
+Vph2 ph2_src 0 pulse(0 {vdd} 85.875n 0.15n 0.15n 70.74n {period})
+Rph2 ph2_src ph2 200
+Vph2b ph2b_src 0 pulse({vdd} 0 85.875n 0.15n 0.15n 70.74n {period})
+Rph2b ph2b_src ph2b 200
+Vph2d ph2d_src 0 pulse(0 {vdd} 86.545n 0.15n 0.15n 70.75n {period})
+Rph2d ph2d_src ph2d 200
+Vph2db ph2db_src 0 pulse({vdd} 0 86.545n 0.15n 0.15n 70.75n {period})
+Rph2db ph2db_src ph2db 200
+Vphr phr_src 0 pulse({vdd} 0 78.535n 0.15n 0.15n 8.84n {period})
+Rphr phr_src phr 200
 Cph1 ph1 0 0.3p ; switch gates
-Cph1b ph1b 0 0.3p
-Cph1d ph1d 0 0.3p
-Cph1db ph1db 0 0.3p
-Cph2 ph2 0 0.3p
-Cph2b ph2b 0 0.3p
-Cph2d ph2d 0 0.1p
-Cph2db ph2db 0 0.1p
+Cph1b ph1b 0 0.3p ; switch gates
+Cph1d ph1d 0 0.3p ; switch gates
+Cph2 ph2 0 0.3p ; switch gates
+Cph2b ph2b 0 0.3p ; switch gates
+Cph2d ph2d 0 0.1p ; switch gates
+Cph2db ph2db 0 0.1p ; switch gates
+Cphr phr 0 0.15p ; comparator resets
 
 * INPUT
-* written by the control block, one value a cycle
-Vinp inp_src cm pwl(0 0 1u 0)
-Vinn inn_src cm pwl(0 0 1u 0)
+* written by the control block, one value a cycle, on top of the trip point
+Vinp inp_pattern cm pwl(0 0 1u 0)
+Vinn inn_pattern cm pwl(0 0 1u 0)
+Einp inp_src inp_pattern centre 0 0.5
+Einn inn_src inn_pattern centre 0 -0.5
 Rinp inp_src inp 50
 Rinn inn_src inn 50
 Cinp inp 0 0.5p ; second integrator output
@@ -51,6 +69,21 @@ Cq_middle q_middle 0 10f ; logic pins
 Cq_upper q_upper 0 10f ; logic pins
 Cq_lower q_lower 0 10f ; logic pins
 
+* TRIP POINT
+* A 1 uV overdrive is only one if it is taken about the comparator's own trip point, and
+* the drawn cell trips some tens of uV from zero. centre = vtrip + servo. In the search,
+* a successive approximation after each decision moves the servo by 0.5 mV, then 0.25 mV
+* and so on over twelve cycles, down when q_middle is high and up when it is low; the
+* step is a charge of 18 ns into 1 pF, taken in the integrate phase while q holds. After
+* the search the servo is off and vtrip holds the value that it found.
+Vtrip centre servo dc 0
+Vsar sar 0 dc 1
+Vwindow window 0 pulse(0 1 100n 1n 1n 18n {period})
+Cservo servo 0 1p
+Rservo servo 0 1e12
+Bsar 0 servo I = v(sar) * v(window) * (time < 12 * period) * 1p / 19n * 0.5e-3
++ * pow(0.5, floor(time / period)) * (1 - 2 * (v(q_middle) > v(vdd) / 2))
+
 * LATCH NODE PROBES
 * A fourth comparator is held in reset (phr and ph2 high) and takes the AC probes.
 Xcap cm cm ref_mid ref_mid ref_mid 0 vdd vdd 0 vdd 0 0 vdd q_cap qb_cap vdd 0 comparator
@@ -63,10 +96,22 @@ Iprobe_reset_bar 0 xcap.reset_bar dc 0 ac 0
 
 .control
 set num_threads=1
-save v(vdd) v(ph1d) v(q_middle) v(q_upper) v(q_lower)
+save v(vdd) v(ph1d) v(q_middle) v(q_upper) v(q_lower) v(centre)
 let period = 156.25e-9
 let regen_1mv_ns = -1
 let regen_1uv_ns = -1
+
+* TRIP POINT SEARCH
+* with the pattern at zero and the time step of the regeneration runs below
+let stop = 13 * period
+tran 5p $&stop 0 20p
+let trip = v(centre)[length(v(centre)) - 1]
+let trip_uv = trip * 1e6
+echo "trip_uv = $&trip_uv"
+set trip_text = "$&trip"
+setplot const
+alter vsar dc = 0
+alter vtrip dc = $trip_text
 
 * REGENERATION
 * The sign of the overdrive flips every cycle, so q rises in cycles 1 and 3 and falls
@@ -132,7 +177,7 @@ foreach overdrive 1e-3 1e-6
 end
 
 * INPUT RANGE
-* Each input steps over VCM - 0.35 V to VCM + 0.35 V in five levels, 25 cycles in all,
+* The trip point goes back to zero, as in the loop. Each input steps over VCM - 0.35 V to VCM + 0.35 V in five levels, 25 cycles in all,
 * and each of the three comparators must decide (inp - inn) against its threshold.
 * The vectors go to the constant plot, so the next transient can still see them.
 setplot const
@@ -160,6 +205,7 @@ while index < cases
 end
 alter @vinp[pwl] = [ $pwl_p ]
 alter @vinn[pwl] = [ $pwl_n ]
+alter vtrip dc = 0
 * A 1 ns cap on the time step here flipped latches at their reset in 9 of the 70 decisions at
 * fast, so the step stays capped at the 0.1 ns print step.
 let stop = (cases + 1) * period
