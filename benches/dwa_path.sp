@@ -3,7 +3,7 @@ DWA path from the falling delayed sampling phase to the DAC driver inputs
 .include $ROOT/spice/dwa_delays.spice
 .include $ROOT/spice/dwa.spice
 
-.param od=1m
+.param od=1m trip=0 sar=1
 
 * SUPPLY, CLOCK AND BIAS
 Vdd vdd 0 {vdd}
@@ -39,12 +39,27 @@ Cclear vclear 0 100p
 
 * INPUT
 * The overdrive flips sign every cycle, mid sampling phase, so q4 toggles at every decision.
-Vinp inp_src 0 pulse({vdd/2 - od/2} {vdd/2 + od/2} 40n 0.2n 0.2n 156.05n 312.5n)
-Vinn inn_src 0 pulse({vdd/2 + od/2} {vdd/2 - od/2} 40n 0.2n 0.2n 156.05n 312.5n)
+* It is taken about the comparator's trip point, which the drawn cell has some tens of uV
+* from zero, so that a 1 uV overdrive is one.
+Vinp inp_pulse 0 pulse({vdd/2 + trip/2 - od/2} {vdd/2 + trip/2 + od/2} 40n 0.2n 0.2n 156.05n 312.5n)
+Vinn inn_pulse 0 pulse({vdd/2 - trip/2 + od/2} {vdd/2 - trip/2 - od/2} 40n 0.2n 0.2n 156.05n 312.5n)
+Einp inp_src inp_pulse servo 0 0.5
+Einn inn_src inn_pulse servo 0 -0.5
 Rinp inp_src inp 50
 Rinn inn_src inn 50
 Cinp inp 0 0.5p ; second integrator output
 Cinn inn 0 0.5p ; second integrator output
+
+* TRIP POINT SEARCH
+* With the overdrive at zero, a successive approximation after each decision moves the
+* servo by 0.5 mV, then 0.25 mV and so on over twelve cycles, down when q4 is high and up
+* when it is low; the step is a charge of 18 ns into 1 pF, taken in the integrate phase
+* while q4 holds. The trip parameter then carries what it found, with the servo off.
+Vwindow window 0 pulse(0 1 100n 1n 1n 18n 156.25n)
+Cservo servo 0 1p
+Rservo servo 0 1e12
+Bsar 0 servo I = {sar} * v(window) * (time < 12 * 156.25n) * 1p / 19n * 0.5e-3
++ * pow(0.5, floor(time / 156.25n)) * (1 - 2 * (v(q4) > v(vdd) / 2))
 
 * COMPARATOR
 * It decides q4 while q0 to q3 are held high and q5 to q7 low, so the code alternates
@@ -115,6 +130,18 @@ set wr_vecnames
 set wr_singlescale
 save v(vdd) v(ph1d) v(ph2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 save v(pos_en0) v(pos_enb0) v(neg_en0) v(neg_enb0)
+
+* TRIP POINT
+save v(servo) v(q4)
+alterparam od=0
+reset
+tran 20p 2.03u
+let trip = v(servo)[length(v(servo)) - 1]
+let trip_uv = trip * 1e6
+echo "trip_uv = $&trip_uv"
+set trip_text = "$&trip"
+alterparam sar=0
+alterparam trip=$trip_text
 
 * Both records go to the run folder and measure.path reads them.
 foreach overdrive 1m 1u

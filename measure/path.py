@@ -14,6 +14,7 @@ UNITS = 8
 COLUMNS = ["time", "vdd", "ph1d", "ph2"] + [f"d{unit}" for unit in range(UNITS)]
 DRIVER_LINES = ["pos_en0", "pos_enb0", "neg_en0", "neg_enb0"]
 RECORDS = (("", "dwa_path_1m.dat"), ("_1uv", "dwa_path_1u.dat"))
+SEARCH_RUNS = 1  # the trip point search before the recorded runs
 LOG = "run.log"
 LAG_WARNING = "XSPICE time is behind vtime:"
 RUN_DONE = "No. of Data Rows"
@@ -92,7 +93,7 @@ def slowest_edge(table, lines, start):
     return slowest
 
 
-def cosim_lag(text, runs=len(RECORDS)):
+def cosim_lag(text, runs=len(RECORDS) + SEARCH_RUNS):
     """Largest lead of the d_cosim logic over the analog time, in ns, from an ngspice log.
 
     The logic cannot step back when the solver rejects a step, so an input edge inside that

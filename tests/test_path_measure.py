@@ -115,6 +115,11 @@ def test_log_of_one_run_fails():
         path.cosim_lag(log_text("path_lag_one_run.log"))
 
 
+def test_log_without_the_search_run_fails():
+    with pytest.raises(path.PathError, match="2 finished transient runs, 3 expected"):
+        path.cosim_lag(log_text("path_lag_two_runs.log"))
+
+
 def test_cut_lag_warning_fails():
     with pytest.raises(path.PathError, match="lacks its XSPICE and Cosim"):
         path.cosim_lag(log_text("path_lag_cut.log"))

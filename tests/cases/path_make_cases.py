@@ -56,8 +56,11 @@ def record(cycles, gaps, paths):
     return rows
 
 
-def log(leads, runs=2, cut=False):
-    """An ngspice log of runs transient runs, each with one lag warning per lead (in s) listed for it."""
+def log(leads, runs=3, cut=False):
+    """An ngspice log of runs transient runs, each with one lag warning per lead (in s) listed for it.
+
+    The bench's first run is its trip point search; the two recorded runs follow.
+    """
     rows = ["Note: Compatibility modes selected: hs a", "Circuit: * run at tt, 1.8 v, 27 c"]
     for run in range(runs):
         rows += ["Reducing trtol to 1 for xspice 'A' devices", "Initial Transient Solution"]
@@ -89,12 +92,13 @@ def main():
     garbled[150] = garbled[150].replace("e", "x", 2)
     write("path_garbled.dat", garbled)
 
-    write("path_clean.log", log([[], []]))
-    write("path_lag_first.log", log([[0.3e-9, 0.12e-9], [0.05e-9]]))
-    write("path_lag_last.log", log([[0.05e-9], [0.12e-9, 0.3e-9]]))
+    write("path_clean.log", log([[], [], []]))
+    write("path_lag_first.log", log([[0.3e-9, 0.12e-9], [0.05e-9], []]))
+    write("path_lag_last.log", log([[], [0.05e-9], [0.12e-9, 0.3e-9]]))
     write("path_lag_one_run.log", log([[0.3e-9]], runs=1))
-    write("path_lag_cut.log", log([[0.3e-9], []], cut=True))
-    garbled = log([[0.3e-9], []])
+    write("path_lag_two_runs.log", log([[], [0.3e-9]], runs=2))
+    write("path_lag_cut.log", log([[0.3e-9], [], []], cut=True))
+    garbled = log([[0.3e-9], [], []])
     garbled[garbled.index(next(row for row in garbled if row.startswith("Cosim")))] = "Cosim  1.5x-07"
     write("path_lag_garbled.log", garbled)
 
