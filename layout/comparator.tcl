@@ -177,8 +177,8 @@ proc half {side} {
         Mtap_${s}p pfet_01v8_lvt 3.36 0.35 9.485  ref$s L1 plate_$s L3 ph2db 25.2 \
         Msig_$s    nfet_01v8_lvt 0.84 0.15 12.095 in$s L2 plate_$s L3 ph1    24.6 \
         Msig_${s}p pfet_01v8_lvt 0.84 0.35 14.705 in$s L2 plate_$s L3 ph1b  25.2 \
-        Mdum_$s    nfet_01v8_lvt 0.42 0.15 17.315 plate_$s L3 plate_$s L3 ph1b 24.6 \
-        Mdum_${s}p pfet_01v8_lvt 0.42 0.35 19.925 plate_$s L3 plate_$s L3 ph1 25.2] {
+        Mdum_$s    nfet_01v8_lvt 0.5 0.15 17.315 plate_$s L3 plate_$s L3 ph1b 24.6 \
+        Mdum_${s}p pfet_01v8_lvt 0.5 0.35 19.925 plate_$s L3 plate_$s L3 ph1 25.2] {
         set pfet [string match pfet* $model]
         device $inst sky130_fd_pr__$model $w $l 1 $x $ysw 0 gl
         set shift [expr {$pfet ? 0.18 : 0.155}]

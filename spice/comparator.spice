@@ -11,14 +11,14 @@ XCsp gate_p plate_p sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 ; 400 fF, carries
 XCsn gate_n plate_n sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 ; 400 fF
 XChp gate_p vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 100 fF hold, so the gates stay up when the pair turns on
 XChn gate_n vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; 100 fF hold
-XMsig_p plate_p ph1 inp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; twice the smallest, so the half-size dummy can be drawn
+XMsig_p plate_p ph1 inp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; twice the smallest, so that a dummy near half its size can be drawn
 XMsig_pp plate_p ph1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; twice the smallest, as the nfet
 XMsig_n plate_n ph1 inn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMsig_np plate_n ph1b inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMdum_p plate_p ph1b plate_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half-size dummy, takes back the half of the nfet's channel charge left on the plate
-XMdum_pp plate_p ph1 plate_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; half-size dummy, as for the nfet
-XMdum_n plate_n ph1b plate_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XMdum_np plate_n ph1 plate_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMdum_p plate_p ph1b plate_p vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; dummy, takes back the channel charge that the switch leaves on the plate; 0.5 um gave the smallest worst threshold error over the corners
+XMdum_pp plate_p ph1 plate_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58 ; dummy, as for the nfet
+XMdum_n plate_n ph1b plate_n vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMdum_np plate_n ph1 plate_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMtap_p plate_p ph2d refp vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; clears the kick on the plate to 1 uV within ph2 at slow
 XMtap_pp plate_p ph2db refp vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 XMtap_n plate_n ph2d refn vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
