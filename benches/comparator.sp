@@ -114,14 +114,16 @@ alter vsar dc = 0
 alter vtrip dc = $trip_text
 
 * REGENERATION
-* The sign of the overdrive flips every cycle, so q rises in cycles 1 and 3 and falls
-* in cycles 2 and 4. The slowest of the four decisions is kept.
+* The sign of the overdrive flips every cycle, so q rises in odd cycles and falls in even
+* ones. Cycles 0 and 1 settle from the operating point (at fast the first 1 uV decision
+* after it came out high at -1 uV), and the slowest of the decisions in cycles 2 to 5 is
+* kept.
 foreach overdrive 1e-3 1e-6
   set pwl_p = "0 0"
   set pwl_n = "0 0"
   let previous = -$overdrive
   let cycle = 0
-  while cycle < 5
+  while cycle < 6
     let t_step = cycle * period + 5e-9
     let t_end = t_step + 1e-9
     let value = $overdrive * (4 * (cycle / 2 - floor(cycle / 2)) - 1)
@@ -142,13 +144,13 @@ foreach overdrive 1e-3 1e-6
   * A 5 ps print step alone also caps the time step at 5 ps. A 20 ps cap gives the 1 mV times
   * of the 5 ps cap within 0.3% and the 1 uV times within 1.5% at every corner (slow: 1.0812
   * and 1.5222 ns against 1.0814 and 1.5256 ns), in about 40% of the time.
-  let stop = 5 * period
+  let stop = 6 * period
   tran 5p $&stop 0 20p
 
   let half = v(vdd)[0] / 2
   let worst = -1
-  let cycle = 1
-  while cycle < 5
+  let cycle = 2
+  while cycle < 6
     let start = cycle * period
     let t_clock = -1
     let t_q = -1
