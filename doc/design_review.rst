@@ -6,6 +6,7 @@ working concrete cases by hand and with behavioural Python models of the loop eq
 No circuit was simulated in that review. A second reading of the plan later added the
 cases C1 and C2. The first circuit was then read as netlists and waveforms, and the plan for
 the model, the logic flow and the drawn array was read against it, which added R9 to R16.
+The plan for the drawn comparator and OTA1 added R17 and R18.
 Each case below is kept with its fix and the run or test that covers it.
 
 .. list-table::
@@ -177,3 +178,30 @@ Each case below is kept with its fix and the run or test that covers it.
      - None for the binding rows. The figure goes to the datasheet, and a wider switch is
        the cure if a mode needs it.
      - switch_ron at every corner (own row switch_ron).
+   * - R17
+     - OTA1's 16 devices are 184 fingers. Extracted one device a finger, they add about 170
+       devices to the whole modulator's 750, and the whole runs and CI pass their CPU and
+       wall-time budgets (10 CPU minutes a whole run, 30 minutes and 180 CPU minutes for CI).
+       Merging the fingers into m= copies instead would give every copy one mismatch draw at
+       one finger's sigma, as the kit's mismatch goes as 1/sqrt(l w mult) and m= leaves mult
+       at 1.
+     - serious
+     - Both drawn blocks are extracted flat by Magic with parallel devices merged, all
+       capacitance kept, and given to signoff through each cell's extracted key
+       (layout/extract.tcl, layout/merge_fingers.py). A merged device carries the fingers'
+       total width and nf, never m=. .ci/run runs the configurations side by side.
+     - ``make cpu`` and the clean-clone CI run written in the README; signoff's match of the
+       merged netlist against the schematic; the OTA1 offset samples on the merged netlist
+       set beside the schematic's in the design notes.
+   * - R18
+     - A StrongARM's offset is set by the balance of its integration nodes. An input pair
+       drawn with one side's drain on both outer strips puts 1 to 3 fF (12 to 40%) more on
+       that drain, 20 to 160 mV at v2, and one cell serves all eight comparators, so every
+       threshold moves together.
+     - serious
+     - Each pair device has its drain on its middle strip; the latch, SR latch and the four
+       capacitors are drawn as mirror images about the cell's axis, so set_drain and
+       reset_drain, and set_bar and reset_bar, match within 0.5% in the extracted cell.
+     - The comparator bench on the extracted cell (signoff/comparator.toml), which prints
+       the four node capacitances and their differences in percent; quantizer_thresholds,
+       quantizer_spread and inloop_thresholds on the drawn comparator in the robsig run.

@@ -160,6 +160,81 @@ Failures met on the way, with their cause and fix. Figures are from schematic ru
   three-column tail reached the dummy ring's vcmi strap and shorted the unit, which is not a
   slip worth planting.
 
+## Set-up
+- On a fresh clone `make typical` stopped in layout/cdac1.py with "No module named 'gdstk'"
+  and `make test` with "No module named pytest", because the Python packages had been
+  installed by hand. Both commands now create build/venv from requirements.txt when it is
+  missing and run its Python in every rule (mk/setup.mk), .ci/run reaches it through `make
+  test`, and a missing program stops the run with one line that names it.
+
+## Drawn comparator and OTA1
+Both are drawn by Magic scripts that place the kit's device generators and draw their own
+wires (layout/comparator.tcl, layout/ota1.tcl), extracted flat with capacitance only and
+parallel devices merged (layout/extract.tcl, layout/merge_fingers.py), and given to signoff
+through each cell's extracted key.
+- The first extraction went through the generator subcells, and Magic counted diffusion shared
+  across a subcell edge twice on some nets and once on their mirror images: reset_drain carried
+  2.9 um2 of drain area against 2.03 um2 on set_drain. Each cell is now flattened before it is
+  extracted, and the merged totals equal the finger-by-finger ones.
+- The first drawn comparator tripped at +62 uV at tt, against 0.24 uV for the schematic, so an
+  input alternating by 1 uV about zero never turned q over, and the comparator and dwa_path
+  benches stopped with "q did not switch". Both benches now find the trip point first with a
+  twelve-step successive approximation on the input and take each overdrive about it; they
+  print it as trip_uv.
+- The first drawn comparator resolved 1 mV in 1.42 ns at slow against 0.93 ns for the schematic
+  (a short deck of one comparator on the extraction). Setting one group of extracted wiring
+  capacitances to zero at a time gave back 0.23 ns for the latch nodes (5.8 fF each), 0.11 ns
+  for the SR latch and outputs and 0.08 ns for evaluate (26.6 fF, most of it a metal 3 spine
+  0.3 um from vss over 44 um, down to the NOR below the SR latch). The input pair, drawn as
+  two 3 um fingers, was 0.11 ns slower than the schematic's one 6 um finger, since the kit's
+  model is binned by finger width. Wider latch devices (twice: 0.12 ns slower), wider buffers
+  (0.06 ns slower) and a wider tail (no change) did not help. Attempt 1 moved the NOR beside
+  the tails, which halved evaluate to 13.6 fF: 1.17 ns. Attempt 2 made each pair device two
+  6 um fingers at l = 0.35 (4.2 um2 against 3 um2, 3.8 mV sigma against 4.5 mV): 1.09 ns on
+  the short deck. This is the drawn circuit.
+- With the NOR on the reset side, evaluate, evaluate_mid, ph1d and phr couple 0.004 to
+  0.006 fF more to gate_n, plate_n and set_bar than to their mirror nets, and the drawn
+  comparator trips at about +0.33 mV at tt (+0.19 mV slow, +0.41 mV fast), against 62 uV before
+  the move. That is a fifteenth of one sample's random offset (3.8 mV sigma at the gates) and
+  moves all eight thresholds together.
+- On the drawn comparator the quantizer thresholds shrank by about 0.45% at slow and 0.3% at
+  tt and fast, a worst error of 2.05 mV at slow and 2.13 mV at fast against 1.24 mV at tt
+  (quantizer bench with 0.5 mV brackets in place of 2 mV, run by hand on the extracted
+  comparator; the quantizer_thresholds row is judged at tt). The half-size dummies took back
+  too little of the switches' channel charge. Dummies of 0.5, 0.55, 0.6 and 0.7 um gave 1.72,
+  1.71, 1.46 and 1.15 mV at slow, but 0.7 um overshot to 2.77 mV at tt and 3.23 mV at fast,
+  and 0.5 um gave 0.48 mV at tt and 0.52 mV at fast. The dummies are 0.5 um now.
+- At fast the first 1 uV decision after the operating point came out high at -1 uV, so the
+  comparator bench saw no edge in cycle 1. From the second cycle on the decisions alternate.
+  The bench now lets cycles 0 and 1 settle and times cycles 2 to 5.
+- signoff holds a block's own configuration to benches in which every cell is drawn. The
+  comparator bench took its phases from the clock generator and ota1_ac its bias and
+  common-mode feedback from their blocks, so both rows were "met on the schematic" only. The
+  comparator bench now runs on ideal phases with the clock generator's typical timing
+  (ideal sources behind 50 ohm stalled the transient at the phr edge at slow; 200 ohm into the
+  gate loads does not), and signoff/ota1.toml runs ota1_loop, OTA1 with an ideal 10 uA bias
+  sink and the common-mode feedback block's capacitors. The robsig run keeps ota1_ac with the
+  real blocks, and dwa_path and the quantizer bench keep the clock generator.
+- OTA1's offset samples at tt on the merged extraction (ota_offset, five samples, `signoff
+  sim signoff/robsig.toml ota_offset --corner tt`) are -1.06, 0.67, 2.56, -0.35 and -1.47 mV
+  (sigma 1.61 mV), against -2.42, -0.21, -1.14, 2.15 and -1.24 mV (sigma 1.71 mV) on the
+  schematic. The merged netlist lists its devices in another order, so each seed's draws land
+  on other devices and the samples differ one by one, but the spread is the same: every
+  merged device carries its fingers' total width, so its draw has the sigma of that area.
+- With both blocks drawn the DWA path at slow is 3.95 ns at 1 mV and 4.47 ns at 1 uV
+  (dwa_path, `signoff sim ... --corner slow --samples 0`), against 3.97 and 4.41 ns on the
+  schematic before the pair and NOR changes.
+- In a dc run at tt with both blocks drawn (138 cycles, 0.25 FS, v1 and v2 saved at every
+  ph1d fall, run by hand from the bench's deck), from cycle 20 on v1 lies within 0.10 to
+  0.18 V differential with its common mode at 0.896 to 0.898 V, and v2 within 0.03 to 0.30 V
+  with its common mode at 0.906 V, moving by at most 18 mV within 5 ns of a decision. The
+  plan's swings at -3 dBFS are 0.43 and 0.56 V, and the common modes 0.9 V.
+- Both OTA1 faults planted a bias resistor slip in spice/ota1.spice, which the runs no longer
+  simulate: signoff's match of the extraction against the patched schematic refused the run,
+  so no row was measured. Each fault's build step now gives Rn the same length in the copy's
+  extraction (tests/faults/drawn_rn_length.py), and at tt the slips give 34 dB of OTA1 gain and
+  42.5 dB of model SNDR.
+
 ## Model
 - The model (model/robsig_model.sv around rtl/dwa.sv) takes its terms from the block decks of
   the same corner and seed: the eight thresholds from the quantizer bench, the unit ratios of
