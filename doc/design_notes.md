@@ -229,6 +229,13 @@ through each cell's extracted key.
   0.18 V differential with its common mode at 0.896 to 0.898 V, and v2 within 0.03 to 0.30 V
   with its common mode at 0.906 V, moving by at most 18 mV within 5 ns of a decision. The
   plan's swings at -3 dBFS are 0.43 and 0.56 V, and the common modes 0.9 V.
+- With both blocks drawn, the 138-cycle dc run at tt took 13.1 CPU minutes on an idle machine
+  (788 s, `signoff sim signoff/robsig.toml dc --corner tt`, as `make cpu` runs it), over the
+  10-minute budget; startup took 4.4 and the model run 1.4 minutes. On 30-cycle runs of the
+  same deck, under the same load, the drawn cells cost 185 s against 182 s for the current
+  schematics and 167 s for the comparator schematic of the last CI run, and a step ceiling
+  of 7.5 or 10 ns in place of 5 ns saved at most 3%. Where the rest of the rise comes from
+  is not yet found; the budget stands pending.
 - Both OTA1 faults planted a bias resistor slip in spice/ota1.spice, which the runs no longer
   simulate: signoff's match of the extraction against the patched schematic refused the run,
   so no row was measured. Each fault's build step now gives Rn the same length in the copy's
