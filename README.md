@@ -33,95 +33,119 @@ in the latched d[7:0], which is the code that was fed back.
 
 ## Results
 
-Every row figure comes from the clean-clone CI run of commit 6142588 (`.ci/run`, 29.1 minutes),
-which ran `signoff run signoff/cdac1.toml` (kind analog, the drawn array) and `signoff run
-signoff/robsig.toml` (kind models) at the three corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V,
--40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C), with the routed DWA logic delays.
-The worst corner is given. Every bench runs the schematic of each block except cdac1, which is
-the array drawn by layout/cdac1.py and extracted by Magic (capacitance only) wherever a bench
-instantiates it: dc, startup, int1_settle, array_ac, the agree run and the model's block decks.
-The model figures that no row judges (DWA off, peak SNDR, maximum stable amplitude, noise)
-come from `signoff sim signoff/robsig.toml model --corner tt`. doc/datasheet.md has the same
-table with the model's plots.
+Every row figure comes from the clean-clone CI run of commit 8574a63 (`.ci/run`, 35.1 minutes
+and 220.5 CPU minutes on 8 cores, both over their budgets of 30 minutes and 180 CPU minutes;
+see below), which ran `signoff run` on signoff/robsig.toml (kind models), signoff/cdac1.toml,
+signoff/comparator.toml and signoff/ota1.toml (kind analog) side by side at the three corners
+(tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C),
+with the routed DWA logic delays. All four ended SIGNOFF PASS. The worst corner is given.
+
+Three blocks are drawn, and every bench that holds one simulates its Magic extraction
+(capacitance only): the cdac1 array (layout/cdac1.py), the comparator and OTA1 (Magic scripts,
+extracted flat with parallel devices merged into their total width). The other blocks (OTA2,
+CMFB, bias, cdac2, ladder, clock generator, DAC drivers) are schematics. The source column says
+which drawn blocks a figure's bench holds. signoff/comparator.toml and signoff/ota1.toml hold
+each drawn block alone: the comparator bench on ideal phases with the clock generator's typical
+timing, and ota1_loop with an ideal 10 uA bias sink and the CMFB block's capacitors. The model
+figures that no row judges (DWA off, peak SNDR, maximum stable amplitude, noise) come from
+earlier model bench runs named in doc/datasheet.md. doc/datasheet.md has the same table with the
+model's plots and the layouts.
 
 | row | bench | limit | worst | corner | source |
 |---|---|---|---|---|---|
-| DC input at 0.25 FS, mean output, typical | dc | 0.24 to 0.26 FS | 0.252 FS | tt | schematic, extracted cdac1 |
-| the same at every corner | dc | 0.23 to 0.27 FS | 0.252 FS | tt | schematic, extracted cdac1 |
-| power at 1.8 V, 27 C | dc | at most 2.5 mW | 0.742 mW | tt | schematic, extracted cdac1 |
-| v2 outside the decided code's bin (own row) | dc | at most 0.25 LSB | 0.0109 LSB | fast | schematic, extracted cdac1 |
-| start-up, cycles to settled common mode and codes 4 +/- 1 | startup | at most 32 | 16 | slow | schematic, extracted cdac1 |
-| OTA1 DC gain with its integrator load | ota1_ac | at least 60 dB | 66.7 dB | fast | schematic |
-| OTA1 gain drop over +/-0.25 V a side (own row) | ota1_ac | at most 4 dB | 1.47 dB | slow | schematic |
-| OTA1 phase margin, lower of both phases | ota1_ac | at least 60 deg | 76.3 deg | fast | schematic |
-| OTA1 common-mode loop phase margin | ota1_ac | at least 45 deg | 75.1 deg | slow | schematic |
+| DC input at 0.25 FS, mean output, typical | dc | 0.24 to 0.26 FS | 0.252 FS | tt | extracted cdac1, comparator, OTA1 |
+| the same at every corner | dc | 0.23 to 0.27 FS | 0.248 FS | slow | extracted cdac1, comparator, OTA1 |
+| power at 1.8 V, 27 C | dc | at most 2.5 mW | 0.766 mW | tt | extracted cdac1, comparator, OTA1 |
+| v2 outside the decided code's bin (own row) | dc | at most 0.25 LSB | 0.0013 LSB | slow | extracted cdac1, comparator, OTA1 |
+| start-up, cycles to settled common mode and codes 4 +/- 1 | startup | at most 32 | 16 | slow | extracted cdac1, comparator, OTA1 |
+| OTA1 DC gain with its integrator load | ota1_ac | at least 60 dB | 66.7 dB | fast | extracted OTA1 |
+| OTA1 gain drop over +/-0.25 V a side (own row) | ota1_ac | at most 4 dB | 1.47 dB | slow | extracted OTA1 |
+| OTA1 phase margin, lower of both phases | ota1_ac | at least 60 deg | 75.1 deg | fast | extracted OTA1 |
+| OTA1 common-mode loop phase margin | ota1_ac | at least 45 deg | 80.6 deg | slow | extracted OTA1 |
+| OTA1 alone, phase margin in both phases (signoff/ota1.toml) | ota1_loop | at least 60 deg | 74.8 deg | fast | extracted OTA1, ideal bias |
 | OTA2 lowest gain over +/-0.3 V a side (own row) | ota2_ac | at least 60 dB | 65.1 dB | fast | schematic |
 | the same at ff, 1.62 V, 85 C (own row) | ota2_ac | at least 60 dB | 61.2 dB | fast, 1.62 V | schematic |
 | OTA2 phase margin, lower of both phases | ota2_ac | at least 60 deg | 83.9 deg | fast | schematic |
 | OTA2 common-mode loop phase margin | ota2_ac | at least 45 deg | 69.9 deg | slow | schematic |
-| int1 settling error 60 ns into the integrate phase | int1_settle | at most 0.05% | 0.0331% | slow, 85 C | schematic, extracted cdac1 |
-| int2 settling error after a 1 V step, quantizer as load (own rows) | int2_settle | at most 0.1% | 0.0215% | slow, 85 C | schematic |
+| int1 settling error 60 ns into the integrate phase | int1_settle | at most 0.05% | 0.0364% | slow, 85 C | extracted cdac1, OTA1 |
+| int2 settling error after a 1 V step, quantizer as load (own rows) | int2_settle | at most 0.1% | 0.0427% | slow, 85 C | extracted comparator |
 | largest unit deviation of the drawn array, routing included | array_ac | at most 0.25% | 0.0059% | fast | extracted cdac1 |
 | cdac1 unit spread, five samples (own row) | array_ac | at most 0.11% | 0.085% | fast | extracted cdac1 |
 | cdac2 unit spread, five samples (own row) | array2_ac | at most 0.22% | 0.179% | fast | schematic |
-| OTA1 input offset, five samples (own row) | ota_offset | within +/-8 mV | -2.42 mV | tt | schematic |
-| OTA2 input offset, five samples (own row) | ota_offset | within +/-45 mV | -5.61 mV | fast | schematic |
-| DWA path at 1 mV overdrive, d_cosim lag included | dwa_path | at most 5 ns | 3.98 ns | slow | schematic, routed logic |
-| DWA path at 1 uV overdrive (own row) | dwa_path | at most 5 ns | 4.42 ns | slow | schematic, routed logic |
-| non-overlap gap | dwa_path | at least 5 ns | 6.06 ns | fast | schematic |
+| OTA1 input offset, five samples (own row) | ota_offset | within +/-8 mV | 2.56 mV | tt | extracted OTA1 |
+| OTA2 input offset, five samples (own row) | ota_offset | within +/-45 mV | 2.84 mV | slow | schematic |
+| DWA path at 1 mV overdrive, d_cosim lag included | dwa_path | at most 5 ns | 3.95 ns | slow | extracted comparator, routed logic |
+| DWA path at 1 uV overdrive (own row) | dwa_path | at most 5 ns | 4.45 ns | slow | extracted comparator, routed logic |
+| non-overlap gap | dwa_path | at least 5 ns | 6.07 ns | fast | schematic clock generator |
 | integrate phase width (own row) | clkgen | at least 65 ns | 69.35 ns | slow | schematic |
 | bottom-plate switch on-resistance, 0.3 to 1.5 V (own row) | switch_ron | at most 20 kohm | 16.8 kohm | slow | schematic |
-| comparator, 1 mV resolved (own row) | comparator | at most 1.2 ns | 1.08 ns | slow | schematic |
-| quantizer threshold error, int2 driving (own row) | quantizer | at most 2 mV | 4.81 mV, unmet | tt | schematic |
-| quantizer threshold error, five samples, mean plus 3 sigma (own row) | quantizer | at most 31.25 mV | 24.3 mV | fast | schematic |
-| model SNDR at -3 dBFS, five samples | model | at least 72 dB | 76.16 dB | fast, sample 2 | model |
-| model SNDR at -3 dBFS, nominal (own row) | model | at least 72 dB | 76.70 dB | fast | model |
-| model SNDR, typical (stretch) | model | at least 76 dB | 77.52 dB | tt | model |
-| model SFDR, DWA on, 1% unit mismatch (stretch) | model | at least 85 dB | 94.41 dB | tt | model |
-| model against transistors, accumulated codes | agree | at most 3 codes | 2 codes | every corner | model, extracted cdac1 |
-| decisions the model's thresholds do not repeat (own row) | agree | at most 2 | 0 | every corner | model, extracted cdac1 |
-| one-cycle integrator state error (own row) | agree | at most 0.1 LSB | 0.0227 LSB | fast | model, extracted cdac1 |
-| DWA logic bench failures, reset unknowns | dwa_bench, dwa_reset | 0 | 0, 0 | | RTL |
-| DWA logic routed: violations, setup and hold slack | dwa_flow | 0, at least 0 ns | 0, 1.09 ns, 0.52 ns | | routed logic |
-| cdac1 DRC (Magic full rules and the KLayout deck), LVS and extraction | signoff/cdac1.toml | clean, match | clean, 84 devices match | | drawn cdac1 |
+| comparator alone, 1 mV resolved (signoff/comparator.toml) | comparator | at most 1.2 ns | 1.057 ns | slow | extracted comparator, ideal phases |
+| quantizer threshold error, int2 driving (own row) | quantizer | at most 2 mV | 0.96 mV | tt | extracted comparator |
+| quantizer threshold error, five samples, mean plus 3 sigma (own row) | quantizer | at most 31.25 mV | 21.4 mV | fast | extracted comparator |
+| model SNDR at -3 dBFS, five samples | model | at least 72 dB | 76.36 dB | fast, sample 3 | model |
+| model SNDR at -3 dBFS, nominal (own row) | model | at least 72 dB | 76.84 dB | fast | model |
+| model SNDR, typical (stretch) | model | at least 76 dB | 77.62 dB | tt | model |
+| model SFDR, DWA on, 1% unit mismatch (stretch) | model | at least 85 dB | 94.75 dB | tt | model |
+| model against transistors, accumulated codes | agree | at most 3 codes | 2 codes | tt | model, extracted cdac1, comparator, OTA1 |
+| decisions the model's thresholds do not repeat (own row) | agree | at most 2 | 2 | tt | model, extracted cdac1, comparator, OTA1 |
+| one-cycle integrator state error (own row) | agree | at most 0.1 LSB | 0.0213 LSB | fast | model, extracted cdac1, comparator, OTA1 |
+| DWA logic bench failures, reset unknowns | dwa_bench, dwa_reset | 0 | 0, 0 |  | RTL |
+| DWA logic routed: violations, setup and hold slack | dwa_flow | 0, at least 0 ns | 0, 1.09 ns, 0.52 ns |  | routed logic |
+| cdac1 DRC (Magic full rules and the KLayout deck), LVS and extraction | signoff/cdac1.toml | clean, match | clean, 84 devices match |  | drawn cdac1 |
+| comparator DRC, LVS and extraction; area | signoff/comparator.toml | clean, match | clean, 51 devices match; 308.5 fF of wiring; 4,052 um2 |  | drawn comparator |
+| OTA1 DRC, LVS and extraction; area | signoff/ota1.toml | clean, match | clean, 19 merged devices match; 935.9 fF of wiring; 7,467 um2 |  | drawn OTA1 |
 
-The planted fault cascode_bias_slip (signoff/robsig.toml) drops OTA1's gain to about 33 dB and
-is caught by ota1_gain at every corner; layout_coupled_unit (signoff/cdac1.toml) moves one unit
-of the drawn array by 0.33 to 0.44% and is caught by array_match at every corner. fold_bias_slip
-shrinks OTA1's output range to about 0.39 V differential at tt while its gain at zero output
-stays near 64 dB, and in the CI run's fault check the model's SNDR falls to 23.5 to 67.2 dB
-over the corners, against the 72 dB of the model_sndr_nominal row. dwa_rotate_slip turns the
-middle shifter stage the wrong way and dwa_bench counts 8,508 failures. All four faults were
-caught in the CI run named above.
+On the drawn comparator the comparator bench (extracted, CI run) gives set_drain and reset_drain
+12.36 fF each (0.003% apart) and set_bar and reset_bar 15.48 and 15.46 fF (0.12% apart) at tt,
+within the 0.5% of the plan, and a trip point 0.33 mV from zero at tt (0.19 mV slow, 0.41 mV
+fast), which the benches find before they apply each overdrive about it.
+
+The planted fault cascode_bias_slip (signoff/robsig.toml) drops OTA1's gain to 33.0 to 35.6 dB
+and is caught by ota1_gain at every corner; layout_coupled_unit (signoff/cdac1.toml) moves one
+unit of the drawn array by 0.33 to 0.44% and is caught by array_match at every corner.
+fold_bias_slip moves OTA1's folding nodes up and narrows the range over which its gain holds,
+and the model's SNDR falls to 19.6 to 67.2 dB over the corners, against the 72 dB of the
+model_sndr_nominal row. Both OTA1 faults patch spice/ota1.spice and, through their build step,
+the drawn OTA1's extraction, which the runs simulate. dwa_rotate_slip turns the middle shifter
+stage the wrong way and dwa_bench counts 8,508 failures. All four faults were caught in the CI
+run named above.
 
 Each block's shortest bench was also run at five corner crossings outside CI (`make
-crossings`). doc/crossings.md has every figure. All rows hold there except the quantizer
-threshold error, which is pending as above.
+crossings`), on the schematics before the comparator and OTA1 were drawn; doc/crossings.md has
+those figures. They were not rerun on the drawn blocks.
 
-The dc and startup runs are the whole modulator on transistors with the extracted array and the
-d_cosim DWA logic. `make cpu` gave 7.63 CPU minutes for the 138-cycle dc run at tt and 2.49
-for startup, on one thread, within the 10-minute budget. A model run with its block decks,
-`signoff sim signoff/robsig.toml model --corner tt --samples 0` on an idle machine as `make cpu`
-runs it, took 97.5 CPU seconds (its cpu_s figure), within the 2-minute budget; the whole of
-`make cpu` was not rerun with it.
-
-The one unmet item is listed in signoff/pending: the quantizer threshold error.
+The dc and startup runs are the whole modulator on transistors with the three drawn blocks
+extracted and the d_cosim DWA logic. `make cpu` on an idle machine gave 13.1 CPU minutes for
+the 138-cycle dc run at tt, over the 10-minute budget, 4.4 for startup and 1.4 for a model run
+with its block decks (2-minute budget). The CI run took 35.1 minutes and 220.5 CPU minutes
+(user and system time of `.ci/run` and all it started, GNU time), over 30 minutes and 180 CPU
+minutes; the comparator bench left the robsig run (about 9.5 CPU minutes) for the comparator's
+own configuration, and no further cut has been made yet. These three budgets are the unmet
+items in signoff/pending; every signoff row is met.
 
 ## Use
 
 Two commands do all the set-up and the main work:
 
 ```
-make typical     # builds the DWA logic and runs the whole modulator at typical (bench dc)
-make test        # builds the DWA logic and runs the tests of the measurement scripts
+make typical     # draws and extracts the blocks, builds the DWA logic and runs the whole modulator at typical (bench dc)
+make test        # builds the DWA logic and the model and runs the tests of the measurement scripts
 ```
+
+Each creates build/venv from requirements.txt when it is missing and runs that venv's Python,
+so a fresh clone needs only the programs listed below; a missing one stops the run with one
+line that names it.
 
 `make model` compiles the real-number model (model/robsig_model.sv around rtl/dwa.sv) with
 Verilator into build/model. The model and agree benches of signoff/robsig.toml run it after
 their block decks; `python3 doc/plots.py RUN_FOLDER` draws the datasheet plots from a model
-bench run folder (it needs matplotlib). `make layout` draws the cdac1 array into build/layout/cdac1.gds (the benches that use cdac1
-simulate its extraction), `make signoff` runs `signoff run` on signoff/cdac1.toml and
-signoff/robsig.toml and prints the pending list, `make cpu` reports the CPU time of the
+bench run folder (it needs matplotlib). `make layout` draws the cdac1 array (layout/cdac1.py), the comparator and OTA1 (Magic scripts
+layout/comparator.tcl and layout/ota1.tcl, which place the kit's device generators) into
+build/layout, and extracts the comparator and OTA1 flat with Magic, capacitance only, parallel
+devices merged into their total width (layout/extract.tcl, layout/merge_fingers.py); every
+bench that holds one of the three simulates its extraction. `make layout-plot` draws the
+layout pictures in doc/. `make signoff` runs `signoff run` on every configuration in signoff/
+(robsig, cdac1, comparator, ota1) side by side and prints the pending list, `make cpu` reports the CPU time of the
 whole-modulator runs from their logs and of one model run with its block decks, `make crossings` runs the block benches at the corner
 crossings, and `make tables` rebuilds the gm/ID and delay tables in tables/.
 
@@ -144,8 +168,8 @@ is committed.
 The project needs these tools on the PATH: `signoff` (the sign-off command, which judges
 every bench against the limits), ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus
 Verilog, OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD, Yosys and OpenSTA (for the
-DWA flow), Magic, netgen and KLayout (which signoff runs on the drawn array and the flow on
-the routed logic), GNU make and Python 3.11 with pytest, NumPy, gdstk and matplotlib (for the datasheet plots).
+DWA flow), Magic, netgen and KLayout (which draw and extract the comparator and OTA1, and which signoff
+runs on the drawn blocks and the flow on the routed logic), GNU make and Python 3.11 with pytest, NumPy, gdstk and matplotlib (for the datasheet plots).
 `.ci/run` installs the Python packages in build/venv.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
@@ -157,8 +181,8 @@ every failing item on the pending list in signoff/pending, which CI prints.
 |---|---|
 | spice/ | one subcircuit a file: the leaf blocks, the levels int1, int2, quantizer and robsig, and the d_cosim wrapper of the DWA logic |
 | rtl/ | the DWA logic and its d_cosim wrapper |
-| layout/ | the gdstk script that draws the cdac1 array, and the script that plots it |
-| benches/ | ngspice decks, one for each bench of signoff/robsig.toml, and the fixture of the whole-modulator decks |
+| layout/ | the gdstk script that draws the cdac1 array, the Magic scripts that draw the comparator and OTA1 and extract them, the finger merger, and the script that plots the layouts |
+| benches/ | ngspice decks, one for each bench of the configurations, and the fixture of the whole-modulator decks |
 | model/ | the real-number model and its testbench, the model and agree benches, their short block decks, and the FFT |
 | measure/ | measurement scripts run after the decks (codes, in-loop thresholds, power, settling, start-up, array, path timing, CPU time) |
 | flow/ | the ORFS configuration and script of the DWA logic, its DRC, violation count and post-route STA |

@@ -48,40 +48,46 @@ ph2 rises, so the code is at the DAC drivers within the 5 ns gap before the inte
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or the
-extracted cdac1 (the only drawn block). "CI run" is the clean-clone CI run of commit 6142588
-(`.ci/run`, which ran `signoff run` on signoff/cdac1.toml and signoff/robsig.toml at every
-corner, with the routed DWA logic delays); it gives the worst figure of each row. The figures
-of other corners beside it, and the model figures that no row judges, come from `signoff sim
-signoff/robsig.toml model --corner C` (nominal and five samples) and `signoff sim
-signoff/robsig.toml agree --corner C --samples 0` of the same decks, whose worst figures equal
-the CI run's. The model and agree benches run their block decks at the same corner and seed.
+Each figure names the run that made it and whether it comes from the model, a schematic or an
+extracted layout. Three blocks are drawn and extracted by Magic (capacitance only): the cdac1
+array, the comparator and OTA1, the last two with parallel devices merged into their total width;
+the other blocks are schematics. "CI run" is the clean-clone CI run of commit 8574a63
+(`.ci/run`, which ran `signoff run` on signoff/robsig.toml, signoff/cdac1.toml,
+signoff/comparator.toml and signoff/ota1.toml at every corner, with the routed DWA logic delays;
+all four ended SIGNOFF PASS); it gives the worst figure of each row. Figures marked "before the
+blocks were drawn" come from model bench runs on the schematic comparator and OTA1 and were not
+rerun. The model and agree benches run their block decks at the same corner and seed.
 
 | figure | limit | result | run | source |
 |---|---|---|---|---|
-| SNDR at -3 dBFS, worst corner and mismatch sample | at least 72 dB | 76.16 dB (fast, sample 2 of 5); 76.71 dB at tt, 77.59 dB at slow | CI run, model | model |
-| SNDR at -3 dBFS, nominal, worst corner | at least 72 dB (own row) | 76.70 dB (fast); 77.52 dB tt, 77.95 dB slow | CI run, model | model |
-| SNDR at -3 dBFS, typical | at least 76 dB (stretch) | 77.52 dB (tt) | CI run, model | model |
-| SFDR, DWA on, 1 % unit mismatch injected | at least 85 dB (stretch) | 94.41 dB (tt) | CI run, model | model |
-| SFDR, DWA off, 1 % unit mismatch injected | | 61.84 dB | model bench at tt | model |
-| SNDR, DWA off, 1 % unit mismatch injected | | 57.05 dB | model bench at tt | model |
-| peak SNDR and its level | | 79.19 dB at -1.25 dBFS | model bench at tt | model |
-| maximum stable amplitude | | -0.5 dBFS (every corner) | model bench at each corner | model |
-| in-band input noise, .noise estimate | | 41 uV rms (33 uV slow, 49 uV fast) | noise deck of the model bench | schematic OTA, extracted cdac1 |
-| model against transistors, accumulated codes | at most 3 codes | 2 codes (every corner) | CI run, agree | model beside the schematic with extracted cdac1 |
-| agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 0 (every corner) | CI run, agree | model beside the schematic with extracted cdac1 |
-| agree run, one-cycle integrator state error | at most 0.1 LSB (own row) | 0.0227 LSB (fast); 0.0103 LSB tt, 0.0076 LSB slow | CI run, agree | model beside the schematic with extracted cdac1 |
-| model run with its block decks, CPU time | 2 CPU minutes | 97.5 CPU seconds at tt | `signoff sim signoff/robsig.toml model --corner tt --samples 0` on an idle machine | model and schematic block runs |
-| DC input at 0.25 FS, mean output | 0.24 to 0.26 FS (tt), 0.23 to 0.27 FS | 0.252 FS (tt) | CI run, dc | schematic, extracted cdac1 |
-| power at 1.8 V, 27 C | at most 2.5 mW | 0.742 mW | CI run, dc | schematic, extracted cdac1 |
-| start-up to settled common mode and codes | at most 32 cycles | 16 cycles (slow) | CI run, startup | schematic, extracted cdac1 |
-| OTA1 DC gain with its load | at least 60 dB | 66.7 dB (fast) | CI run, ota1_ac | schematic |
-| int1 settling at 60 ns, slow, -40 and 85 C | at most 0.05 % | 0.0331 % (slow, 85 C) | CI run, int1_settle | schematic, extracted cdac1 |
+| SNDR at -3 dBFS, worst corner and mismatch sample | at least 72 dB | 76.36 dB (fast, sample 3) | CI run, model | model |
+| SNDR at -3 dBFS, nominal, worst corner | at least 72 dB (own row) | 76.84 dB (fast) | CI run, model | model |
+| SNDR at -3 dBFS, typical | at least 76 dB (stretch) | 77.62 dB (tt) | CI run, model | model |
+| SFDR, DWA on, 1 % unit mismatch injected | at least 85 dB (stretch) | 94.75 dB (tt) | CI run, model | model |
+| SFDR, DWA off, 1 % unit mismatch injected |  | 61.84 dB | model bench at tt, before the blocks were drawn | model |
+| SNDR, DWA off, 1 % unit mismatch injected |  | 57.05 dB | model bench at tt, before the blocks were drawn | model |
+| peak SNDR and its level |  | 79.19 dB at -1.25 dBFS | model bench at tt, before the blocks were drawn | model |
+| maximum stable amplitude |  | -0.5 dBFS (every corner) | model bench at each corner, before the blocks were drawn | model |
+| in-band input noise, .noise estimate |  | 41 uV rms (33 uV slow, 49 uV fast) | noise deck of the model bench, before the blocks were drawn | schematic OTA, extracted cdac1 |
+| model against transistors, accumulated codes | at most 3 codes | 2 codes (tt) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
+| agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 2 (tt) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
+| agree run, one-cycle integrator state error | at most 0.1 LSB (own row) | 0.0213 LSB (fast) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
+| model run with its block decks, CPU time | 2 CPU minutes | 1.4 CPU minutes at tt | `make cpu`, idle machine | model and block runs, extracted cdac1, comparator and OTA1; other blocks schematic |
+| DC input at 0.25 FS, mean output | 0.24 to 0.26 FS (tt), 0.23 to 0.27 FS | 0.252 FS (tt), 0.248 FS (slow) | CI run, dc | extracted cdac1, comparator and OTA1; other blocks schematic |
+| power at 1.8 V, 27 C | at most 2.5 mW | 0.766 mW | CI run, dc | extracted cdac1, comparator and OTA1; other blocks schematic |
+| start-up to settled common mode and codes | at most 32 cycles | 16 cycles (slow) | CI run, startup | extracted cdac1, comparator and OTA1; other blocks schematic |
+| OTA1 DC gain with its load | at least 60 dB | 66.7 dB (fast) | CI run, ota1_ac | extracted OTA1 |
+| OTA1 phase margin, both phases | at least 60 deg | 75.1 deg (fast); 74.8 deg alone (signoff/ota1.toml) | CI run, ota1_ac and ota1_loop | extracted OTA1 |
+| int1 settling at 60 ns, slow, -40 and 85 C | at most 0.05 % | 0.0364 % (slow, 85 C) | CI run, int1_settle | extracted cdac1 and OTA1 |
 | unit deviation of the drawn array | at most 0.25 % | 0.0059 % (fast) | CI run, array_ac | extracted cdac1 |
-| DWA path, 1 mV overdrive, routed logic delays | at most 5 ns | 3.98 ns (slow), 4.42 ns at 1 uV | CI run, dwa_path | schematic and routed logic |
-| non-overlap gap | at least 5 ns | 6.06 ns (fast) | CI run, dwa_path | schematic |
+| comparator, 1 mV resolved | at most 1.2 ns | 1.057 ns (slow); 1.56 ns at 1 uV | CI run, comparator (signoff/comparator.toml) | extracted comparator, ideal phases |
+| comparator integration nodes, extracted | within 0.5 % (plan) | drains 12.36 fF, 0.003 % apart; latch nodes 15.48 and 15.46 fF, 0.12 % apart (tt) | CI run, comparator | extracted comparator |
+| DWA path, 1 mV overdrive, routed logic delays | at most 5 ns | 3.95 ns (slow), 4.45 ns at 1 uV | CI run, dwa_path | extracted comparator, routed logic |
+| non-overlap gap | at least 5 ns | 6.07 ns (fast) | CI run, dwa_path | schematic clock generator |
 | DWA logic, routed, violations and slack | 0, at least 0 ns | 0 violations, setup 1.09 ns, hold 0.52 ns | CI run, dwa_flow (ORFS, sky130_fd_sc_hd) | routed logic |
-| quantizer threshold error, typical | at most 2 mV | 4.81 mV, unmet | CI run, quantizer | schematic |
+| quantizer threshold error, typical | at most 2 mV | 0.96 mV (tt) | CI run, quantizer | extracted comparator |
+| quantizer threshold error, five samples, mean plus 3 sigma | at most 31.25 mV | 21.4 mV (fast) | CI run, quantizer | extracted comparator |
+| block areas |  | cdac1 5,559 um2; comparator 4,052 um2; OTA1 7,467 um2 | CI run, lvs | drawn blocks |
 
 ![Model spectrum](model_spectrum.png)
 
@@ -101,6 +107,20 @@ returns to zero, with the typed-in parameters of tests/test_model.py, whose boun
 ![OTA1 gain against output level](ota1_gain.png)
 
 ![cdac1 layout](cdac1_layout.png)
+
+![Comparator layout](comparator_layout.png)
+
+The comparator (4,052 um2 by signoff's lvs figure comparator.area_um2): the two 400 fF sampling
+and 100 fF hold capacitors on top, the switches above them, the StrongARM and SR latch as mirror
+images about the axis, and the evaluate NOR beside the right tail.
+
+![OTA1 layout](ota1_layout.png)
+
+OTA1 (7,467 um2, ota1.area_um2): from the top, in the order of layout/ota1.tcl, the PMOS loads
+and cascodes, the NMOS cascodes and folding sinks, the input pair in two rows mirrored about the
+tail rail, the tail source, the bias PMOS, the bias NMOS and the bias resistors, each group in
+its own tap ring. The pictures are drawn by layout/plot.py
+(`make layout-plot`).
 
 ## Noise
 
@@ -126,11 +146,17 @@ first integrator's in band. The model adds the per-sample variance as a seeded G
 ## Corner crossings
 
 Each block's shortest bench was also run at ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -40 C and
-with the passives opposite to the transistors (`make crossings`). Every figure is in
-doc/crossings.md. All rows hold there except the quantizer threshold error.
+with the passives opposite to the transistors (`make crossings`), on the schematics before the
+comparator and OTA1 were drawn. Every figure is in doc/crossings.md. All rows held there except
+the quantizer threshold error of that circuit; the crossings were not rerun on the drawn blocks.
 
 ## Listed misses
 
+Every signoff row is met. Three budgets of the project's own are not, and stand in
+signoff/pending:
+
 | item | figure | reason |
 |---|---|---|
-| quantizer_thresholds | 4.81 mV at tt against 2 mV | after five recorded attempts (74, 16, 6.7, 5.9 and 4.7 mV) a threshold gain of about 0.987 remains from the channel charge that the released sampling plates take from their input switches. The loop tolerates LSB/4 (31 mV), and the in-loop threshold row holds at 0.015 LSB. |
+| dc run CPU time | 13.1 CPU minutes at tt against 10 (`make cpu`, idle machine) | with both blocks drawn; larger time steps saved at most 3%, and the cause of the rest is not yet found |
+| CI wall time | 35.1 minutes against 30 (CI run) | the four configurations side by side on 8 cores |
+| CI CPU time | 220.5 CPU minutes against 180 (CI run) | as above |

@@ -236,6 +236,12 @@ through each cell's extracted key.
   schematics and 167 s for the comparator schematic of the last CI run, and a step ceiling
   of 7.5 or 10 ns in place of 5 ns saved at most 3%. Where the rest of the rise comes from
   is not yet found; the budget stands pending.
+- The clean-clone CI run of commit 8574a63 took 35.1 minutes and 220.5 CPU minutes on 8 cores,
+  against 30 minutes and 180 CPU minutes (30.3 minutes and 167 CPU minutes before the blocks
+  were drawn). The comparator bench left the robsig run, since signoff/comparator.toml runs it
+  on the drawn cell alone, which saved about 9.5 CPU minutes; the trip point searches added a
+  run to every comparator and dwa_path run. No further cut was made, and both budgets stand
+  pending with the dc run's.
 - Both OTA1 faults planted a bias resistor slip in spice/ota1.spice, which the runs no longer
   simulate: signoff's match of the extraction against the patched schematic refused the run,
   so no row was measured. Each fault's build step now gives Rn the same length in the copy's
