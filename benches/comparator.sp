@@ -71,7 +71,7 @@ Cq_lower q_lower 0 10f ; logic pins
 
 * TRIP POINT
 * A 1 uV overdrive is only one if it is taken about the comparator's own trip point, and
-* the drawn cell trips some tens of uV from zero. centre = vtrip + servo. In the search,
+* the drawn cell trips 0.2 to 0.4 mV from zero. centre = vtrip + servo. In the search,
 * a successive approximation after each decision moves the servo by 0.5 mV, then 0.25 mV
 * and so on over twelve cycles, down when q_middle is high and up when it is low; the
 * step is a charge of 18 ns into 1 pF, taken in the integrate phase while q holds. After
@@ -179,8 +179,9 @@ foreach overdrive 1e-3 1e-6
 end
 
 * INPUT RANGE
-* The trip point goes back to zero, as in the loop. Each input steps over VCM - 0.35 V to VCM + 0.35 V in five levels, 25 cycles in all,
-* and each of the three comparators must decide (inp - inn) against its threshold.
+* The trip point goes back to zero, as in the loop. Each input steps over VCM - 0.35 V to
+* VCM + 0.35 V in five levels, 25 cycles in all, and each of the three comparators must
+* decide (inp - inn) against its threshold.
 * The vectors go to the constant plot, so the next transient can still see them.
 setplot const
 let levels = (vector(5) - 2) * 0.175

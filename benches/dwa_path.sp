@@ -39,7 +39,7 @@ Cclear vclear 0 100p
 
 * INPUT
 * The overdrive flips sign every cycle, mid sampling phase, so q4 toggles at every decision.
-* It is taken about the comparator's trip point, which the drawn cell has some tens of uV
+* It is taken about the comparator's trip point, which the drawn cell has 0.2 to 0.4 mV
 * from zero, so that a 1 uV overdrive is one.
 Vinp inp_pulse 0 pulse({vdd/2 + trip/2 - od/2} {vdd/2 + trip/2 + od/2} 40n 0.2n 0.2n 156.05n 312.5n)
 Vinn inn_pulse 0 pulse({vdd/2 - trip/2 + od/2} {vdd/2 - trip/2 - od/2} 40n 0.2n 0.2n 156.05n 312.5n)

@@ -177,8 +177,8 @@ through each cell's extracted key.
   2.9 um2 of drain area against 2.03 um2 on set_drain. Each cell is now flattened before it is
   extracted, and the merged totals equal the finger-by-finger ones.
 - The first drawn comparator tripped at +62 uV at tt, against 0.24 uV for the schematic, so an
-  input alternating by 1 uV about zero never turned q over, and the comparator and dwa_path
-  benches stopped with "q did not switch". Both benches now find the trip point first with a
+  input alternating by 1 uV about zero never turned q over, and the comparator bench stopped
+  with "q did not switch". Both benches now find the trip point first with a
   twelve-step successive approximation on the input and take each overdrive about it; they
   print it as trip_uv.
 - The first drawn comparator resolved 1 mV in 1.42 ns at slow against 0.93 ns for the schematic
