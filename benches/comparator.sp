@@ -84,6 +84,16 @@ Rservo servo 0 1e12
 Bsar 0 servo I = v(sar) * v(window) * (time < 12 * period) * 1p / 19n * 0.5e-3
 + * pow(0.5, floor(time / period)) * (1 - 2 * (v(q_middle) > v(vdd) / 2))
 
+* STEP MARKS
+* Only the clock edges that set the stored charges and the decision need a fine time step:
+* ph2's and ph2d's fall, which leave the clear and tap charges, up to ph1d's rise (0.2 to
+* 5.2 ns into each cycle), and ph1's fall through the latch's decision (78.3 to 82.5 ns).
+* The control block puts a breakpoint every 40 ps in those windows, which holds the step
+* to about 10 ps there (ngspice starts the step after a breakpoint at a tenth of the
+* spacing), and caps it at 1 ns elsewhere.
+Vmark mark 0 pwl(0 0 156.25n 0) r=0
+Rmark mark 0 1k
+
 * LATCH NODE PROBES
 * A fourth comparator is held in reset (phr and ph2 high) and takes the AC probes.
 Xcap cm cm ref_mid ref_mid ref_mid 0 vdd vdd 0 vdd 0 0 vdd q_cap qb_cap vdd 0 comparator
@@ -101,10 +111,25 @@ let period = 156.25e-9
 let regen_1mv_ns = -1
 let regen_1uv_ns = -1
 
+* STEP MARKS
+set marks = "0 0"
+let t_mark = 0.2e-9
+while t_mark < 5.2e-9
+  set marks = "$marks $&t_mark 0"
+  let t_mark = t_mark + 40e-12
+end
+let t_mark = 78.3e-9
+while t_mark < 82.5e-9
+  set marks = "$marks $&t_mark 0"
+  let t_mark = t_mark + 40e-12
+end
+set marks = "$marks $&period 0"
+alter @vmark[pwl] = [ $marks ]
+
 * TRIP POINT SEARCH
 * with the pattern at zero and the time step of the regeneration runs below
 let stop = 13 * period
-tran 5p $&stop 0 20p
+tran 5p $&stop 0 1n
 let trip = v(centre)[length(v(centre)) - 1]
 let trip_uv = trip * 1e6
 echo "trip_uv = $&trip_uv"
@@ -141,11 +166,12 @@ foreach overdrive 1e-3 1e-6
   end
   alter @vinp[pwl] = [ $pwl_p ]
   alter @vinn[pwl] = [ $pwl_n ]
-  * A 5 ps print step alone also caps the time step at 5 ps. A 20 ps cap gives the 1 mV times
-  * of the 5 ps cap within 0.3% and the 1 uV times within 1.5% at every corner (slow: 1.0812
-  * and 1.5222 ns against 1.0814 and 1.5256 ns), in about 40% of the time.
+  * Against a 20 ps cap over the whole run (the bench's last form), the step marks gave the
+  * 1 mV times within 0.2%, the 1 uV times within 1.4% and the trip points within 2 uV at
+  * every corner (slow: 1.0564 and 1.5842 ns against 1.057 and 1.5629 ns), in under a third
+  * of the time.
   let stop = 6 * period
-  tran 5p $&stop 0 20p
+  tran 5p $&stop 0 1n
 
   let half = v(vdd)[0] / 2
   let worst = -1
@@ -209,6 +235,7 @@ end
 alter @vinp[pwl] = [ $pwl_p ]
 alter @vinn[pwl] = [ $pwl_n ]
 alter vtrip dc = 0
+alter @vmark[pwl] = [ 0 0 $&period 0 ]
 * A 1 ns cap on the time step here flipped latches at their reset in 9 of the 70 decisions at
 * fast, so the step stays capped at the 0.1 ns print step.
 let stop = (cases + 1) * period
