@@ -99,6 +99,9 @@ def main():
     print(f"peak_level_dbfs = {peak_level:g}")
     print(f"max_stable_dbfs = {stable:g}")
     print(f"noise_estimate_uv = {need(figures, 'noise', 'inband_noise_uv'):.2f}")
+    # The quantizer rows read the quantizer deck that this bench runs for its own terms, at
+    # the same corner and sample, rather than a second run of the same deck.
+    print(f"quantizer_max_threshold_error_mv = {need(figures, 'quantizer', 'max_threshold_error_mv'):.6g}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     return 0
