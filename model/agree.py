@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from measure.codes import UNITS, ph2_windows
 from measure.edges import crossings, value_at
@@ -107,10 +108,13 @@ def main():
     folder, header, netlist = setting
 
     try:
-        figures = run_blocks(folder, header, netlist)
+        # The transistor run needs nothing from the block decks, so it runs beside them.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            transistor_run = pool.submit(run_deck, "transistors", DECK, None, folder, header, netlist)
+            figures = run_blocks(folder, header, netlist)
+            transistor_run.result()
         (folder / "params.txt").write_text(parameters(figures))
         thresholds = [figures["quantizer"][f"threshold_{m}_mv"] / 1000 for m in range(UNITS)]
-        run_deck("transistors", DECK, None, folder, header, netlist)
         transistors = transistor_cycles(folder / "transistors" / "agree.dat")
         model = run_model(folder, "model", transistors)
         replayed = run_model(folder, "replay", transistors, replay=True)

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,7 +88,11 @@ def run_deck(name, deck, post, folder, header, netlist):
 
 
 def run_blocks(folder, header, netlist):
-    return {name: run_deck(name, deck, post, folder, header, netlist) for name, (deck, post) in BLOCKS.items()}
+    """Every block deck, two at a time: the quantizer deck takes about as long as the rest."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {name: pool.submit(run_deck, name, deck, post, folder, header, netlist)
+                for name, (deck, post) in BLOCKS.items()}
+        return {name: run.result() for name, run in runs.items()}
 
 
 def command_setting(bench, binary):
