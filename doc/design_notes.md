@@ -242,6 +242,35 @@ through each cell's extracted key.
   on the drawn cell alone, which saved about 9.5 CPU minutes; the trip point searches added a
   run to every comparator and dwa_path run. No further cut was made, and both budgets stand
   pending with the dc run's.
+- ngspice cuts the truncation tolerance trtol from 7 to 1 in any deck that holds XSPICE
+  devices, and the whole runs hold the d_cosim DWA logic. With `set xtrtol=7` a dc run at tt
+  took 518 CPU seconds with two other runs beside it, against 788 on an idle machine, with 24,013 time points instead of 56,822 and the
+  same mean (0.251953 FS), and the agree run at tt gave 0 disagreeing decisions and a 0.0069
+  LSB replay error. But inloop_thresholds read 0.48 LSB: in cycle 45 the d lines changed
+  1.5 ns after ph2 rose, with the DWA latch closed, just after an "XSPICE time is behind
+  vtime" event 85.4 ns into the cycle, near ph2's rise. d_cosim cannot take back a time step
+  that ngspice rejects after the logic has run; at trtol 1 the lag events of the last CI run
+  fell 80.5 to 84.7 ns into the cycle, with one at 86.8 ns at slow. The startup run at slow
+  also took 21 cycles instead of 16. The whole runs keep trtol at 1.
+- On a 20-cycle copy of the dc run at trtol 1, 3,227 of 11,773 time points were rejected, at
+  3.7 Newton iterations a point, and 73 of the 100 CPU seconds went to loading the matrix.
+  An iteration limit of 40 (itl4) and device bypass left the counts unchanged, so the
+  rejections are truncation-error rejections and not failed Newton solutions.
+- The comparator and dwa_path benches capped the time step at 20 ps over every cycle, which
+  gave about 390,000 time points a dwa_path run and 600 s a corner under CI's load. Only the
+  clock edges that set the stored charges, the decision and the path behind it need the fine
+  step, so a repeating PWL source now puts a breakpoint every 40 ps in two windows of each
+  cycle (0.2 to 5.2 and 78.3 to 82.5 ns on the comparator bench's ideal phases; 0 to 6.5 and
+  77.5 to 88.5 ns with the clock generator, to cover every corner), and the cap elsewhere is
+  1 ns. A reset drops an alter, so dwa_path sets the marks again after each reset. Against
+  the 20 ps runs, the paths moved by at most 0.02 ns, the 1 mV regeneration times by 0.2%,
+  the 1 uV ones by 1.4% and the trip points by 2 uV at every corner (`signoff sim`, each
+  bench at the three corners side by side), and each run took under a third of the time:
+  about 190 s a dwa_path corner and 110 s a comparator corner.
+- The model bench runs the quantizer deck for its terms at every corner and sample, and the
+  quantizer bench ran the same deck again with the same seeds, which gave the same thresholds
+  (11.0386 mV at tt sample 1 in both, for example): about 26 CPU minutes of CI twice over.
+  The model bench now prints the quantizer figure, and the two quantizer rows read it.
 - Both OTA1 faults planted a bias resistor slip in spice/ota1.spice, which the runs no longer
   simulate: signoff's match of the extraction against the patched schematic refused the run,
   so no row was measured. Each fault's build step now gives Rn the same length in the copy's
