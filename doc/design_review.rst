@@ -190,11 +190,11 @@ Each case below is kept with its fix and the run or test that covers it.
        capacitance kept, and given to signoff through each cell's extracted key
        (layout/extract.tcl, layout/merge_fingers.py). A merged device carries the fingers'
        total width and nf, never m=. .ci/run runs the configurations side by side.
-     - ``make cpu`` and the clean-clone CI run written in the README, which measured the dc
-       run at 13.1 CPU minutes and CI at 35.1 minutes and 220.5 CPU minutes, all three over
-       budget and pending; signoff's match of the merged netlist against the schematic; the
-       OTA1 offset samples on the merged netlist set beside the schematic's in the design
-       notes.
+     - ``make cpu`` and the clean-clone CI run of fe09a1c written in the README, which
+       measured the dc run at 15.8 CPU minutes, a model run at 2.65 and CI at 34.3 minutes
+       and 213.0 CPU minutes, all four over budget and pending; signoff's match of the
+       merged netlist against the schematic; the OTA1 offset samples on the merged netlist
+       set beside the schematic's in the design notes.
    * - R18
      - A StrongARM's offset is set by the balance of its integration nodes. An input pair
        drawn with one side's drain on both outer strips puts 1 to 3 fF (12 to 40%) more on

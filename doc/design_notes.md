@@ -271,6 +271,24 @@ through each cell's extracted key.
   quantizer bench ran the same deck again with the same seeds, which gave the same thresholds
   (11.0386 mV at tt sample 1 in both, for example): about 26 CPU minutes of CI twice over.
   The model bench now prints the quantizer figure, and the two quantizer rows read it.
+- The model and agree benches ran their eight block decks one after another, about 130 s of
+  wall time a model run, and the agree run's transistor deck after them. The block decks now
+  run two at a time, the quantizer deck beside the rest, and the agree run's transistor deck
+  beside them: a model run at tt took 88 s of wall time with the same figures and CPU time
+  (`signoff sim`). The CPU time of a model run with its block decks is about 130 s (cpu_s of
+  that run), over the 2-minute budget; the quantizer deck, which holds the drawn comparator
+  eight times, takes most of it.
+- The clean-clone CI runs of db9462f and fe09a1c took 35.9 and 34.3 minutes and 212 and 213
+  CPU minutes, against 35.1 and 220.5 for 8574a63, although the cuts above took about 55 CPU
+  minutes of runs out of CI. The unchanged whole runs, with the same number of time points,
+  took 30 to 55% more CPU time than in the run of 8574a63 (dc at tt: 1,194 s for 56,739 points
+  against 881 s for 56,822), and the same 20-cycle dc deck took 100 s at one time of this day
+  and 140 s twenty minutes later, each beside two other runs, so the machine's speed moved by
+  that much. In the run of fe09a1c the agree run at slow, which signoff starts after the
+  startup runs because its row follows theirs, ended last (385 to 1,712 s of the robsig run),
+  and the faults took 156 s after it. `make cpu` on the idle machine after that run gave
+  15.8 CPU minutes for the dc run at tt, 6.9 for startup and 2.65 for a model run. The CI,
+  dc and model budgets stand pending with these figures.
 - Both OTA1 faults planted a bias resistor slip in spice/ota1.spice, which the runs no longer
   simulate: signoff's match of the extraction against the patched schematic refused the run,
   so no row was measured. Each fault's build step now gives Rn the same length in the copy's
