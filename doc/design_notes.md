@@ -244,14 +244,15 @@ through each cell's extracted key.
   pending with the dc run's.
 - ngspice cuts the truncation tolerance trtol from 7 to 1 in any deck that holds XSPICE
   devices, and the whole runs hold the d_cosim DWA logic. With `set xtrtol=7` a dc run at tt
-  took 518 CPU seconds with two other runs beside it, against 788 on an idle machine, with 24,013 time points instead of 56,822 and the
-  same mean (0.251953 FS), and the agree run at tt gave 0 disagreeing decisions and a 0.0069
-  LSB replay error. But inloop_thresholds read 0.48 LSB: in cycle 45 the d lines changed
-  1.5 ns after ph2 rose, with the DWA latch closed, just after an "XSPICE time is behind
-  vtime" event 85.4 ns into the cycle, near ph2's rise. d_cosim cannot take back a time step
-  that ngspice rejects after the logic has run; at trtol 1 the lag events of the last CI run
-  fell 80.5 to 84.7 ns into the cycle, with one at 86.8 ns at slow. The startup run at slow
-  also took 21 cycles instead of 16. The whole runs keep trtol at 1.
+  took 518 CPU seconds with two other runs beside it, against 788 on an idle machine, with
+  24,013 time points instead of 56,822 and the same mean (0.251953 FS), and the agree run at
+  tt gave 0 disagreeing decisions and a 0.0069 LSB replay error. But inloop_thresholds read
+  0.48 LSB: in cycle 45 the d lines changed 1.5 ns after ph2 rose, with the DWA latch closed,
+  just after an "XSPICE time is behind vtime" event 85.4 ns into the cycle, near ph2's rise.
+  d_cosim cannot take back a time step that ngspice rejects after the logic has run; at trtol
+  1 the lag events of the last CI run fell 80.5 to 84.7 ns into the cycle, with one at 86.8 ns
+  at slow. The startup run at slow also took 21 cycles instead of 16. The whole runs keep
+  trtol at 1.
 - On a 20-cycle copy of the dc run at trtol 1, 3,227 of 11,773 time points were rejected, at
   3.7 Newton iterations a point, and 73 of the 100 CPU seconds went to loading the matrix.
   An iteration limit of 40 (itl4) and device bypass left the counts unchanged, so the
