@@ -23,7 +23,7 @@ Cref_low ref_low 0 100p
 * drives the loop's switch gate load through 200 ohm, which rounds the ramp to about
 * 0.2 ns from 10 to 90%, as the generator's slowest edge (0.19 ns); with 50 ohm the
 * transient stalled at the phr edge at slow. The loop's clock generator drives the
-* comparator in the dwa_path and quantizer benches.
+* comparator in the dwa_path bench and in the quantizer deck.
 Vph1 ph1_src 0 pulse(0 {vdd} 3.815n 0.15n 0.15n 74.63n {period})
 Rph1 ph1_src ph1 200
 Vph1b ph1b_src 0 pulse({vdd} 0 3.815n 0.15n 0.15n 74.63n {period})
@@ -88,9 +88,9 @@ Bsar 0 servo I = v(sar) * v(window) * (time < 12 * period) * 1p / 19n * 0.5e-3
 * Only the clock edges that set the stored charges and the decision need a fine time step:
 * ph2's and ph2d's fall, which leave the clear and tap charges, up to ph1d's rise (0.2 to
 * 5.2 ns into each cycle), and ph1's fall through the latch's decision (78.3 to 82.5 ns).
-* The control block puts a breakpoint every 40 ps in those windows, which holds the step
-* to about 10 ps there (ngspice starts the step after a breakpoint at a tenth of the
-* spacing), and caps it at 1 ns elsewhere.
+* The control block puts a breakpoint every 40 ps in those windows, where ngspice starts
+* the step after each breakpoint at a tenth of the spacing: the steps there averaged 8.7 ps
+* and stayed under 22 ps (dwa_path at slow). Elsewhere the step is capped at 1 ns.
 Vmark mark 0 pwl(0 0 156.25n 0) r=0
 Rmark mark 0 1k
 

@@ -128,12 +128,12 @@ Cneg_enb7 neg_enb7 0 35f
 * Only the clock edges that set the comparator's stored charges, its decision and the path
 * behind it need a fine time step: from the clock's rise through ph1d's rise (0 to 6.5 ns
 * into each cycle at every corner) and from ph1's fall through ph2d's rise (77.5 to 88.5 ns).
-* The control block puts a breakpoint every 40 ps in those windows, which holds the step
-* to about 10 ps there (ngspice starts the step after a breakpoint at a tenth of the
-* spacing), and caps it at 1 ns elsewhere. Against a 20 ps cap over the whole run (the
-* bench's last form), the marks gave the paths within 0.02 ns, the gap within 1 ps and the
-* trip points within 1.1 uV at every corner (slow: 3.931 and 4.456 ns against 3.948 and
-* 4.452 ns), in under a third of the time.
+* The control block puts a breakpoint every 40 ps in those windows, where ngspice starts
+* the step after each breakpoint at a tenth of the spacing: the steps there averaged 8.7 ps
+* and stayed under 22 ps (dwa_path at slow). Elsewhere the step is capped at 1 ns. Against
+* a 20 ps cap over the whole run (the bench's last form), the marks gave the paths within
+* 0.02 ns, the gap within 1 ps and the trip points within 1.1 uV at every corner (slow:
+* 3.931 and 4.456 ns against 3.948 and 4.452 ns), in under a third of the time.
 Vmark mark 0 pwl(0 0 156.25n 0) r=0
 Rmark mark 0 1k
 
