@@ -91,7 +91,13 @@ Bsar 0 servo I = v(sar) * v(window) * (time < 12 * period) * 1p / 19n * 0.5e-3
 * The control block puts a breakpoint every 40 ps in those windows, where ngspice starts
 * the step after each breakpoint at a tenth of the spacing: the steps there averaged 8.7 ps
 * and stayed under 22 ps (dwa_path at slow). Elsewhere the step is capped at 1 ns.
-Vmark mark 0 pwl(0 0 156.25n 0) r=0
+* The marks are written out for every cycle of the run, not as a repeating PWL: where the
+* repeat wraps, ngspice folds the time back into the pattern, and a time that lands an ulp
+* short of the wrap sets the next breakpoint an ulp ahead; the step of 1e-21 s that
+* follows does not converge (timestep too small in the input range run: at 21 periods
+* at tt on another machine, and at 19 periods at slow here with glibc's FMA and AVX2
+* mathematics functions switched off).
+Vmark mark 0 pwl(0 0 1 0)
 Rmark mark 0 1k
 
 * LATCH NODE PROBES
@@ -112,19 +118,19 @@ let regen_1mv_ns = -1
 let regen_1uv_ns = -1
 
 * STEP MARKS
-set marks = "0 0"
-let t_mark = 0.2e-9
-while t_mark < 5.2e-9
-  set marks = "$marks $&t_mark 0"
-  let t_mark = t_mark + 40e-12
-end
-let t_mark = 78.3e-9
-while t_mark < 82.5e-9
-  set marks = "$marks $&t_mark 0"
-  let t_mark = t_mark + 40e-12
-end
-set marks = "$marks $&period 0"
-alter @vmark[pwl] = [ $marks ]
+* pairs of (time, 0) for thirteen cycles, the longest run that takes them: entry p is a
+* time where p is even, and mark i = p/2 is the j-th of the cycle's 125 + 105 marks
+let first_window = 125
+let per_cycle = first_window + 105
+let p = vector(2 * 13 * per_cycle)
+let i = floor(p / 2)
+let odd = p - 2 * i
+let cycle_of = floor(i / per_cycle)
+let j = i - per_cycle * cycle_of
+let in_first = j lt first_window
+let offset = in_first * (0.2e-9 + j * 40e-12) + (1 - in_first) * (78.3e-9 + (j - first_window) * 40e-12)
+let marks = (1 - odd) * (cycle_of * period + offset)
+alter @vmark[pwl] = marks
 
 * TRIP POINT SEARCH
 * with the pattern at zero and the time step of the regeneration runs below
@@ -235,7 +241,7 @@ end
 alter @vinp[pwl] = [ $pwl_p ]
 alter @vinn[pwl] = [ $pwl_n ]
 alter vtrip dc = 0
-alter @vmark[pwl] = [ 0 0 $&period 0 ]
+alter @vmark[pwl] = [ 0 0 1 0 ]
 * A 1 ns cap on the time step here flipped latches at their reset in 9 of the 70 decisions at
 * fast, so the step stays capped at the 0.1 ns print step.
 let stop = (cases + 1) * period

@@ -134,7 +134,9 @@ Cneg_enb7 neg_enb7 0 35f
 * a 20 ps cap over the whole run (the bench's last form), the marks gave the paths within
 * 0.02 ns, the gap within 1 ps and the trip points within 1.1 uV at every corner (slow:
 * 3.931 and 4.456 ns against 3.948 and 4.452 ns), in under a third of the time.
-Vmark mark 0 pwl(0 0 156.25n 0) r=0
+* The marks are written out for every cycle of the run, not as a repeating PWL, whose wrap
+* can set a breakpoint an ulp ahead (the comparator bench, STEP MARKS).
+Vmark mark 0 pwl(0 0 1 0)
 Rmark mark 0 1k
 
 .control
@@ -145,26 +147,26 @@ save v(vdd) v(ph1d) v(ph2) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 save v(pos_en0) v(pos_enb0) v(neg_en0) v(neg_enb0)
 
 * STEP MARKS
+* pairs of (time, 0) for the nineteen cycles of the longest run: entry p is a time where p
+* is even, and mark i = p/2 is the j-th of the cycle's 162 + 275 marks
 let period = 156.25e-9
-set marks = "0 0"
-let t_mark = 40e-12
-while t_mark < 6.5e-9
-  set marks = "$marks $&t_mark 0"
-  let t_mark = t_mark + 40e-12
-end
-let t_mark = 77.5e-9
-while t_mark < 88.5e-9
-  set marks = "$marks $&t_mark 0"
-  let t_mark = t_mark + 40e-12
-end
-set marks = "$marks $&period 0"
+let first_window = 162
+let per_cycle = first_window + 275
+let p = vector(2 * 19 * per_cycle)
+let i = floor(p / 2)
+let odd = p - 2 * i
+let cycle_of = floor(i / per_cycle)
+let j = i - per_cycle * cycle_of
+let in_first = j lt first_window
+let offset = in_first * (40e-12 + j * 40e-12) + (1 - in_first) * (77.5e-9 + (j - first_window) * 40e-12)
+let marks = (1 - odd) * (cycle_of * period + offset)
 * reset drops an alter, so the marks are set again after each reset
 
 * TRIP POINT
 save v(servo) v(q4)
 alterparam od=0
 reset
-alter @vmark[pwl] = [ $marks ]
+alter @vmark[pwl] = marks
 tran 20p 2.03u 0 1n
 let trip = v(servo)[length(v(servo)) - 1]
 let trip_uv = trip * 1e6
@@ -177,7 +179,7 @@ alterparam trip=$trip_text
 foreach overdrive 1m 1u
   alterparam od=$overdrive
   reset
-  alter @vmark[pwl] = [ $marks ]
+  alter @vmark[pwl] = marks
   tran 20p 2.85u 0 1n
   if $overdrive eq 1m
     wrdata dwa_path_1m.dat vdd ph1d ph2 d0 d1 d2 d3 d4 d5 d6 d7 pos_en0 pos_enb0 neg_en0 neg_enb0

@@ -65,8 +65,9 @@ Xdrive7 0 ph2d pos_en7 pos_enb7 neg_en7 neg_enb7 vdd 0 dac_driver
 * Breakpoints every 0.5 ns from 84 to 90 ns into each cycle, where ph2 rises and phr resets
 * the comparators at every corner. With a 5 ns step ceiling and fewer marks here, ngspice
 * flipped latches in that reset and later decisions came out wrong by up to 110 mV.
-Vmark mark 0 pwl(0 0 84n 0 84.5n 1 85n 0 85.5n 1 86n 0 86.5n 1 87n 0 87.5n 1 88n 0 88.5n 1
-+ 89n 0 89.5n 1 90n 0 156.25n 0) r=0
+* The control block writes the marks out for every cycle of the run, not as a repeating
+* PWL, whose wrap can set a breakpoint an ulp ahead (the comparator bench, STEP MARKS).
+Vmark mark 0 pwl(0 0 1 0)
 Rmark mark 0 1meg
 
 * SECOND INTEGRATOR AND QUANTIZER
@@ -104,6 +105,16 @@ op
 let ref2 = v(ic2)
 alterparam cmfb2 = $&ref2
 reset
+* TIME STEP MARKS
+* pairs of (time, 0) for every cycle, thirteen marks a cycle: entry p is a time where p is
+* even
+let n_marks = 13
+let p = vector(2 * cycles * n_marks)
+let i = floor(p / 2)
+let odd = p - 2 * i
+let cycle_of = floor(i / n_marks)
+let marks = (1 - odd) * (cycle_of * period + 84e-9 + (i - n_marks * cycle_of) * 0.5e-9)
+alter @vmark[pwl] = marks
 let t_stop = 120e-9
 stop when time > $&t_stop
 tran 0.5n $&t_end 0 $&max_step

@@ -290,6 +290,19 @@ through each cell's extracted key.
   and the faults took 156 s after it. `make cpu` on the idle machine after that run gave
   15.8 CPU minutes for the dc run at tt, 6.9 for startup and 2.65 for a model run. The CI,
   dc and model budgets stand pending with these figures.
+- The CI run of 03797d7 on another machine stopped in the comparator bench at tt and one more
+  corner: "Timestep too small; time = 3.28125e-06, timestep = 1.25e-22", 21 periods into the
+  input range run, whose marks were a repeating PWL of one point a period. ngspice folds the
+  time back into a repeating pattern with a floor, and a time that lands an ulp short of the
+  wrap sets the next breakpoint an ulp ahead; a step of about 1e-21 s does not converge. The
+  same run here passed, but with glibc's FMA and AVX2 mathematics functions switched off
+  (GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA) it stopped the same way at slow, 19 periods
+  in. The comparator, dwa_path and quantizer decks now write their marks out for every cycle
+  of the run as one vector, with no repeat, and the input range run takes none. With and
+  without the switch, the comparator bench passed at all three corners with the figures of
+  before (slow: 1.0564 and 1.5838 ns) and dwa_path at slow gave 3.9427 and 4.4572 ns
+  (`signoff sim`); without it the quantizer deck gave 0.962 mV at tt and 2.323 mV at slow
+  against 0.960 and 2.354 mV (run by hand on the cells of the fe09a1c CI run).
 - Both OTA1 faults planted a bias resistor slip in spice/ota1.spice, which the runs no longer
   simulate: signoff's match of the extraction against the patched schematic refused the run,
   so no row was measured. Each fault's build step now gives Rn the same length in the copy's
