@@ -1,6 +1,6 @@
 SIGNOFF_CONFIG := signoff/robsig.toml
 
-.PHONY: all typical test signoff configs tables cpu clean
+.PHONY: all typical test signoff configs blocks tables cpu clean
 
 all: dwa layout model dwa-flow
 
@@ -26,9 +26,16 @@ signoff: configs
 
 configs: $(patsubst signoff/%.toml,run-%,$(CONFIGS))
 
-run-%: tools-signoff venv dwa layout model dwa-flow
+# the drawn blocks' own configurations, every one but the modulator's
+blocks: $(patsubst signoff/%.toml,run-%,$(filter-out $(SIGNOFF_CONFIG),$(CONFIGS)))
+
+run-%: tools-signoff venv dwa layout model
 	@mkdir -p build
 	@signoff run signoff/$*.toml > build/signoff-$*.log 2>&1; status=$$?; cat build/signoff-$*.log; exit $$status
+
+# The robsig run compares the flow's delays with the committed ones before any bench runs;
+# the drawn blocks' runs do not need the flow.
+run-robsig: dwa-flow
 
 tables:
 	$(PYTHON) tables/sweep.py

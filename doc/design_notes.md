@@ -303,6 +303,20 @@ through each cell's extracted key.
   before (slow: 1.0564 and 1.5838 ns) and dwa_path at slow gave 3.9427 and 4.4572 ns
   (`signoff sim`); without it the quantizer deck gave 0.962 mV at tt and 2.323 mV at slow
   against 0.960 and 2.354 mV (run by hand on the cells of the fe09a1c CI run).
+- In the CI run of fe09a1c the set-up took about 190 s before any configuration started, 150 s
+  of it the DWA flow (ORFS on one thread), which started only after `make test`; the three
+  drawn blocks' configurations then ran beside the first three minutes of the robsig run,
+  which waits for the flow because signoff compares its [[rebuilt]] delays first. .ci/run now
+  starts the flow in the background before the tests (it uses only the system's tools), starts
+  the drawn blocks' configurations as soon as the builds are done (they need no flow), and
+  starts the robsig run when the flow ends.
+- The robsig run is a chain of its own: the agree runs start only when the startup runs end
+  (384 to 394 s into it in the run of fe09a1c), take about 1,320 s, and the faults follow. On
+  the 20-cycle copy of the dc run at tt, Gear integration in place of the trapezoidal rule took
+  16,488 time points and 154 s against 11,773 and 110 s, so the runs keep the trapezoidal rule.
+  Of a quantizer deck's 70 s at tt, about 5.5 s go to reading the kit's models and 6.4 s to
+  the operating point and the reset that sets the CMFB start value, and 51.6 s to 7,386 time
+  points, most of them at the clock edges (0 to 8 ns, 76 to 92 ns into each cycle).
 - Both OTA1 faults planted a bias resistor slip in spice/ota1.spice, which the runs no longer
   simulate: signoff's match of the extraction against the patched schematic refused the run,
   so no row was measured. Each fault's build step now gives Rn the same length in the copy's
