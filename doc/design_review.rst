@@ -190,9 +190,10 @@ Each case below is kept with its fix and the run or test that covers it.
        capacitance kept, and given to signoff through each cell's extracted key
        (layout/extract.tcl, layout/merge_fingers.py). A merged device carries the fingers'
        total width and nf, never m=. .ci/run runs the configurations side by side.
-     - ``make cpu`` and the clean-clone CI run of fe09a1c written in the README, which
-       measured the dc run at 15.8 CPU minutes, a model run at 2.65 and CI at 34.3 minutes
-       and 213.0 CPU minutes, all four over budget and pending; signoff's match of the
+     - ``make cpu`` and the clean-clone CI run of ff0f5a2 written in the README, which
+       measured the dc run at 13.0 CPU minutes and CI at 31.3 minutes and 208.7 CPU minutes,
+       all three over budget and pending, and a model run at 1.93 CPU minutes, within its
+       budget (2.65 at fe09a1c, when the machine ran slower); signoff's match of the
        merged netlist against the schematic; the OTA1 offset samples on the merged netlist
        set beside the schematic's in the design notes.
    * - R18

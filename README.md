@@ -33,8 +33,8 @@ in the latched d[7:0], which is the code that was fed back.
 
 ## Results
 
-Every row figure comes from the clean-clone CI run of commit fe09a1c (`.ci/run`, 34.3 minutes
-and 213.0 CPU minutes on 8 cores, both over their budgets of 30 minutes and 180 CPU minutes;
+Every row figure comes from the clean-clone CI run of commit ff0f5a2 (`.ci/run`, 31.3 minutes
+and 208.7 CPU minutes on 8 cores, both over their budgets of 30 minutes and 180 CPU minutes;
 see below), which ran `signoff run` on signoff/robsig.toml (kind models), signoff/cdac1.toml,
 signoff/comparator.toml and signoff/ota1.toml (kind analog) side by side at the three corners
 (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C),
@@ -56,7 +56,7 @@ model's plots and the layouts.
 | DC input at 0.25 FS, mean output, typical | dc | 0.24 to 0.26 FS | 0.252 FS | tt | extracted cdac1, comparator, OTA1 |
 | the same at every corner | dc | 0.23 to 0.27 FS | 0.248 FS | slow | extracted cdac1, comparator, OTA1 |
 | power at 1.8 V, 27 C | dc | at most 2.5 mW | 0.766 mW | tt | extracted cdac1, comparator, OTA1 |
-| v2 outside the decided code's bin (own row) | dc | at most 0.25 LSB | 0.0014 LSB | slow | extracted cdac1, comparator, OTA1 |
+| v2 outside the decided code's bin (own row) | dc | at most 0.25 LSB | 0.0023 LSB | slow | extracted cdac1, comparator, OTA1 |
 | start-up, cycles to settled common mode and codes 4 +/- 1 | startup | at most 32 | 16 | slow | extracted cdac1, comparator, OTA1 |
 | OTA1 DC gain with its integrator load | ota1_ac | at least 60 dB | 66.7 dB | fast | extracted OTA1 |
 | OTA1 gain drop over +/-0.25 V a side (own row) | ota1_ac | at most 4 dB | 1.47 dB | slow | extracted OTA1 |
@@ -80,14 +80,14 @@ model's plots and the layouts.
 | integrate phase width (own row) | clkgen | at least 65 ns | 69.35 ns | slow | schematic |
 | bottom-plate switch on-resistance, 0.3 to 1.5 V (own row) | switch_ron | at most 20 kohm | 16.8 kohm | slow | schematic |
 | comparator alone, 1 mV resolved (signoff/comparator.toml) | comparator | at most 1.2 ns | 1.056 ns | slow | extracted comparator, ideal phases |
-| quantizer threshold error, int2 driving (own row) | model (its quantizer deck) | at most 2 mV | 0.96 mV | tt | extracted comparator |
-| quantizer threshold error, five samples, mean plus 3 sigma (own row) | model (its quantizer deck) | at most 31.25 mV | 21.4 mV | fast | extracted comparator |
-| model SNDR at -3 dBFS, five samples | model | at least 72 dB | 76.52 dB | fast, sample 3 | model |
-| model SNDR at -3 dBFS, nominal (own row) | model | at least 72 dB | 76.84 dB | fast | model |
-| model SNDR, typical (stretch) | model | at least 76 dB | 77.62 dB | tt | model |
-| model SFDR, DWA on, 1% unit mismatch (stretch) | model | at least 85 dB | 94.75 dB | tt | model |
+| quantizer threshold error, int2 driving (own row) | model (its quantizer deck) | at most 2 mV | 0.99 mV | tt | extracted comparator |
+| quantizer threshold error, five samples, mean plus 3 sigma (own row) | model (its quantizer deck) | at most 31.25 mV | 20.8 mV | fast | extracted comparator |
+| model SNDR at -3 dBFS, five samples | model | at least 72 dB | 76.19 dB | fast, sample 2 | model |
+| model SNDR at -3 dBFS, nominal (own row) | model | at least 72 dB | 77.01 dB | fast | model |
+| model SNDR, typical (stretch) | model | at least 76 dB | 77.58 dB | tt | model |
+| model SFDR, DWA on, 1% unit mismatch (stretch) | model | at least 85 dB | 95.00 dB | tt | model |
 | model against transistors, accumulated codes | agree | at most 3 codes | 2 codes | tt | model, extracted cdac1, comparator, OTA1 |
-| decisions the model's thresholds do not repeat (own row) | agree | at most 2 | 0 | every corner | model, extracted cdac1, comparator, OTA1 |
+| decisions the model's thresholds do not repeat (own row) | agree | at most 2 | 1 | tt | model, extracted cdac1, comparator, OTA1 |
 | one-cycle integrator state error (own row) | agree | at most 0.1 LSB | 0.0213 LSB | fast | model, extracted cdac1, comparator, OTA1 |
 | DWA logic bench failures, reset unknowns | dwa_bench, dwa_reset | 0 | 0, 0 |  | RTL |
 | DWA logic routed: violations, setup and hold slack | dwa_flow | 0, at least 0 ns | 0, 1.09 ns, 0.52 ns |  | routed logic |
@@ -115,20 +115,20 @@ crossings`), on the schematics before the comparator and OTA1 were drawn; doc/cr
 those figures. They were not rerun on the drawn blocks.
 
 The dc and startup runs are the whole modulator on transistors with the three drawn blocks
-extracted and the d_cosim DWA logic. `make cpu` on an idle machine, at commit fe09a1c after
-the CI run, gave 15.8 CPU minutes for the 138-cycle dc run at tt, over the 10-minute budget,
-6.9 for startup, and 2.65 for a model run with its block decks, over its 2-minute budget (the
-same dc deck took 13.1 CPU minutes earlier in the day: the machine's speed moved by that
-much). The CI run took 34.3 minutes and 213.0 CPU minutes (user and system time of `.ci/run`
-and all it started, GNU time), over 30 minutes and 180 CPU minutes. Since the run of 8574a63
-(35.1 minutes, 220.5 CPU minutes), the comparator and dwa_path benches step finely only near
-the clock edges, the quantizer rows read the quantizer deck that the model bench runs, and
-the block decks run two at a time beside the agree run's transistors, which took about 55
-CPU minutes of runs out of CI; the unchanged whole runs took 30 to 55% more CPU time than in
-that run, with the same time points. The whole runs keep ngspice's trtol of 1: at 7 the dc
-run took a third less time, but the DWA logic once changed d with its latch closed (design
-notes, Drawn comparator and OTA1). These four budgets are the unmet items in
-signoff/pending; every signoff row is met.
+extracted and the d_cosim DWA logic. `make cpu` on an idle machine, at commit ff0f5a2 after
+the CI run, gave 13.0 CPU minutes for the 138-cycle dc run at tt, over the 10-minute budget,
+4.5 for startup, and 1.93 for a model run with its block decks, within its 2-minute budget.
+The same command at fe09a1c gave 15.8, 6.9 and 2.65 CPU minutes on the same decks (the
+machine's speed moves by that much), so the model run's margin is thin. The CI run took 31.3
+minutes and 208.7 CPU minutes (user and system time of `.ci/run` and all it started, GNU
+time), over 30 minutes and 180 CPU minutes. Since the run of 8574a63 (35.1 minutes, 220.5 CPU
+minutes), the comparator and dwa_path benches step finely only near the clock edges, the
+quantizer rows read the quantizer deck that the model bench runs, the block decks run two at
+a time beside the agree run's transistors, and CI starts the DWA flow beside the tests and
+the drawn blocks' configurations ahead of the robsig run, which then runs alone. The whole
+runs keep ngspice's trtol of 1: at 7 the dc run took a third less time, but the DWA logic once
+changed d with its latch closed (design notes, Drawn comparator and OTA1). These three budgets
+are the unmet items in signoff/pending; every signoff row is met.
 
 ## Use
 
@@ -167,8 +167,9 @@ make dwa-flow    # ORFS on sky130hd, DRC and post-route STA into build/flow
 `make dwa-flow` runs flow/dwa_flow.sh only when rtl/dwa.sv or a file of flow/ has changed,
 and takes about two CPU minutes. It writes the violation count, the setup and hold slacks
 and build/flow/dwa_delays.spice, the logic delays that every deck reads. signoff compares
-its [[rebuilt]] files before any bench runs, so the flow must run before signoff (`make
-signoff` and CI do so), and the dwa_flow bench only prints the figures of that run. After a
+its [[rebuilt]] files before any bench runs, so the flow must run before the robsig run (`make
+signoff` and CI see to it; CI starts the flow first, beside the tests, and runs the drawn
+blocks' configurations without it), and the dwa_flow bench only prints the figures of that run. After a
 change to the logic, `make delays` copies the new delays to spice/dwa_delays.spice, which
 is committed.
 

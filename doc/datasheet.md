@@ -51,7 +51,7 @@ ph2 rises, so the code is at the DAC drivers within the 5 ns gap before the inte
 Each figure names the run that made it and whether it comes from the model, a schematic or an
 extracted layout. Three blocks are drawn and extracted by Magic (capacitance only): the cdac1
 array, the comparator and OTA1, the last two with parallel devices merged into their total width;
-the other blocks are schematics. "CI run" is the clean-clone CI run of commit fe09a1c
+the other blocks are schematics. "CI run" is the clean-clone CI run of commit ff0f5a2
 (`.ci/run`, which ran `signoff run` on signoff/robsig.toml, signoff/cdac1.toml,
 signoff/comparator.toml and signoff/ota1.toml at every corner, with the routed DWA logic delays;
 all four ended SIGNOFF PASS); it gives the worst figure of each row. Figures marked "before the
@@ -60,19 +60,19 @@ rerun. The model and agree benches run their block decks at the same corner and 
 
 | figure | limit | result | run | source |
 |---|---|---|---|---|
-| SNDR at -3 dBFS, worst corner and mismatch sample | at least 72 dB | 76.52 dB (fast, sample 3) | CI run, model | model |
-| SNDR at -3 dBFS, nominal, worst corner | at least 72 dB (own row) | 76.84 dB (fast) | CI run, model | model |
-| SNDR at -3 dBFS, typical | at least 76 dB (stretch) | 77.62 dB (tt) | CI run, model | model |
-| SFDR, DWA on, 1 % unit mismatch injected | at least 85 dB (stretch) | 94.75 dB (tt) | CI run, model | model |
+| SNDR at -3 dBFS, worst corner and mismatch sample | at least 72 dB | 76.19 dB (fast, sample 2) | CI run, model | model |
+| SNDR at -3 dBFS, nominal, worst corner | at least 72 dB (own row) | 77.01 dB (fast) | CI run, model | model |
+| SNDR at -3 dBFS, typical | at least 76 dB (stretch) | 77.58 dB (tt) | CI run, model | model |
+| SFDR, DWA on, 1 % unit mismatch injected | at least 85 dB (stretch) | 95.00 dB (tt) | CI run, model | model |
 | SFDR, DWA off, 1 % unit mismatch injected |  | 61.84 dB | model bench at tt, before the blocks were drawn | model |
 | SNDR, DWA off, 1 % unit mismatch injected |  | 57.05 dB | model bench at tt, before the blocks were drawn | model |
 | peak SNDR and its level |  | 79.19 dB at -1.25 dBFS | model bench at tt, before the blocks were drawn | model |
 | maximum stable amplitude |  | -0.5 dBFS (every corner) | model bench at each corner, before the blocks were drawn | model |
 | in-band input noise, .noise estimate |  | 41 uV rms (33 uV slow, 49 uV fast) | noise deck of the model bench, before the blocks were drawn | schematic OTA, extracted cdac1 |
 | model against transistors, accumulated codes | at most 3 codes | 2 codes (tt) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
-| agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 0 (every corner) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
+| agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 1 (tt) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
 | agree run, one-cycle integrator state error | at most 0.1 LSB (own row) | 0.0213 LSB (fast) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
-| model run with its block decks, CPU time | 2 CPU minutes | 2.65 CPU minutes at tt, over | `make cpu` at fe09a1c, idle machine | model and block runs, extracted cdac1, comparator and OTA1; other blocks schematic |
+| model run with its block decks, CPU time | 2 CPU minutes | 1.93 CPU minutes at tt (2.65 at fe09a1c) | `make cpu` at ff0f5a2, idle machine | model and block runs, extracted cdac1, comparator and OTA1; other blocks schematic |
 | DC input at 0.25 FS, mean output | 0.24 to 0.26 FS (tt), 0.23 to 0.27 FS | 0.252 FS (tt), 0.248 FS (slow) | CI run, dc | extracted cdac1, comparator and OTA1; other blocks schematic |
 | power at 1.8 V, 27 C | at most 2.5 mW | 0.766 mW | CI run, dc | extracted cdac1, comparator and OTA1; other blocks schematic |
 | start-up to settled common mode and codes | at most 32 cycles | 16 cycles (slow) | CI run, startup | extracted cdac1, comparator and OTA1; other blocks schematic |
@@ -85,8 +85,8 @@ rerun. The model and agree benches run their block decks at the same corner and 
 | DWA path, 1 mV overdrive, routed logic delays | at most 5 ns | 3.94 ns (slow), 4.46 ns at 1 uV | CI run, dwa_path | extracted comparator, routed logic |
 | non-overlap gap | at least 5 ns | 6.07 ns (fast) | CI run, dwa_path | schematic clock generator |
 | DWA logic, routed, violations and slack | 0, at least 0 ns | 0 violations, setup 1.09 ns, hold 0.52 ns | CI run, dwa_flow (ORFS, sky130_fd_sc_hd) | routed logic |
-| quantizer threshold error, typical | at most 2 mV | 0.96 mV (tt) | CI run, quantizer deck of the model bench | extracted comparator |
-| quantizer threshold error, five samples, mean plus 3 sigma | at most 31.25 mV | 21.4 mV (fast) | CI run, quantizer deck of the model bench | extracted comparator |
+| quantizer threshold error, typical | at most 2 mV | 0.99 mV (tt) | CI run, quantizer deck of the model bench | extracted comparator |
+| quantizer threshold error, five samples, mean plus 3 sigma | at most 31.25 mV | 20.8 mV (fast) | CI run, quantizer deck of the model bench | extracted comparator |
 | block areas |  | cdac1 5,559 um2; comparator 4,052 um2; OTA1 7,467 um2 | CI run, lvs | drawn blocks |
 
 ![Model spectrum](model_spectrum.png)
@@ -152,12 +152,11 @@ the quantizer threshold error of that circuit; the crossings were not rerun on t
 
 ## Listed misses
 
-Every signoff row is met. Four budgets of the project's own are not, and stand in
+Every signoff row is met. Three budgets of the project's own are not, and stand in
 signoff/pending:
 
 | item | figure | reason |
 |---|---|---|
-| dc run CPU time | 15.8 CPU minutes at tt against 10 (`make cpu` at fe09a1c, idle machine; 13.1 earlier the same day) | larger time steps saved at most 3%; trtol 7 saved a third but let the DWA logic change d with its latch closed; Newton limits and device bypass changed nothing |
-| model run CPU time | 2.65 CPU minutes at tt against 2 (`make cpu` at fe09a1c) | the quantizer deck, with the drawn comparator eight times, takes most of it; no cut made yet |
-| CI wall time | 34.3 minutes against 30 (CI run) | the four configurations side by side on 8 cores; the comparator and dwa_path benches step finely only near the clock edges, the quantizer deck runs once a corner and sample, and block decks run two at a time, but the whole runs took 30 to 55% more CPU time than in the run of 8574a63 (35.1 minutes) |
-| CI CPU time | 213.0 CPU minutes against 180 (CI run) | as above (220.5 in the run of 8574a63) |
+| dc run CPU time | 13.0 CPU minutes at tt against 10 (`make cpu` at ff0f5a2, idle machine; 15.8 at fe09a1c) | larger time steps saved at most 3%; trtol 7 saved a third but let the DWA logic change d with its latch closed; Newton limits and device bypass changed nothing; Gear integration took 40% more time points |
+| CI wall time | 31.3 minutes against 30 (CI run) | the comparator and dwa_path benches step finely only near the clock edges, the quantizer deck runs once a corner and sample, block decks run two at a time, and the DWA flow runs beside the tests with the drawn blocks' configurations ahead of the robsig run; the startup runs, then the agree runs (about 1,300 s each), then the faults set its length (34.3 minutes at fe09a1c) |
+| CI CPU time | 208.7 CPU minutes against 180 (CI run) | as above (213.0 at fe09a1c) |

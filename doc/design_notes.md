@@ -260,7 +260,7 @@ through each cell's extracted key.
 - The comparator and dwa_path benches capped the time step at 20 ps over every cycle, which
   gave about 390,000 time points a dwa_path run and 600 s a corner under CI's load. Only the
   clock edges that set the stored charges, the decision and the path behind it need the fine
-  step, so a repeating PWL source now puts a breakpoint every 40 ps in two windows of each
+  step, so a PWL source puts a breakpoint every 40 ps in two windows of each
   cycle (0.2 to 5.2 and 78.3 to 82.5 ns on the comparator bench's ideal phases; 0 to 6.5 and
   77.5 to 88.5 ns with the clock generator, to cover every corner), and the cap elsewhere is
   1 ns. A reset drops an alter, so dwa_path sets the marks again after each reset. Against
@@ -317,6 +317,13 @@ through each cell's extracted key.
   Of a quantizer deck's 70 s at tt, about 5.5 s go to reading the kit's models and 6.4 s to
   the operating point and the reset that sets the CMFB start value, and 51.6 s to 7,386 time
   points, most of them at the clock edges (0 to 8 ns, 76 to 92 ns into each cycle).
+- The clean-clone CI run of ff0f5a2 took 31.3 minutes and 208.7 CPU minutes against 34.3 and
+  213.0 for fe09a1c. The flow ended and the robsig run started 2 minutes 34 s in (3 minutes 11 s
+  before), the drawn blocks' configurations had ended by then, and the robsig run took 1,565 s
+  for its rows (1,712 s) and 159 s for its faults. `make cpu` on the idle machine after it gave
+  13.0 CPU minutes for the dc run at tt, 4.5 for startup and 1.93 for a model run (116 s, within
+  its 2 minutes), against 15.8, 6.9 and 2.65 at fe09a1c on the same decks: the machine's speed
+  moved by that much, and the model run's margin is thin. The dc and CI budgets stand pending.
 - Both OTA1 faults planted a bias resistor slip in spice/ota1.spice, which the runs no longer
   simulate: signoff's match of the extraction against the patched schematic refused the run,
   so no row was measured. Each fault's build step now gives Rn the same length in the copy's
