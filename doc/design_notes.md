@@ -324,6 +324,13 @@ through each cell's extracted key.
   13.0 CPU minutes for the dc run at tt, 4.5 for startup and 1.93 for a model run (116 s, within
   its 2 minutes), against 15.8, 6.9 and 2.65 at fe09a1c on the same decks: the machine's speed
   moved by that much, and the model run's margin is thin. The dc and CI budgets stand pending.
+- A clean-clone CI run of c280bbe with glibc's FMA and AVX2 mathematics functions switched off
+  for every process (GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA), as a stand-in for a machine
+  whose arithmetic differs in the last bits, ended with all four configurations SIGNOFF PASS in
+  29.6 minutes and 192.4 CPU minutes. Its row figures matched those of the run of ff0f5a2 but
+  for agree_decisions (0 against 1 at tt), the in-loop row (0.0017 against 0.0023 LSB at slow),
+  the power and the 1 uV path in their fifth digits. The README keeps the figures of the run
+  of ff0f5a2, which ran as CI runs.
 - Both OTA1 faults planted a bias resistor slip in spice/ota1.spice, which the runs no longer
   simulate: signoff's match of the extraction against the patched schematic refused the run,
   so no row was measured. Each fault's build step now gives Rn the same length in the copy's
