@@ -319,7 +319,8 @@ through each cell's extracted key.
   points, most of them at the clock edges (0 to 8 ns, 76 to 92 ns into each cycle).
 - The clean-clone CI run of ff0f5a2 took 31.3 minutes and 208.7 CPU minutes against 34.3 and
   213.0 for fe09a1c. The flow ended and the robsig run started 2 minutes 34 s in (3 minutes 11 s
-  before), the drawn blocks' configurations had ended by then, and the robsig run took 1,565 s
+  before), the drawn blocks' configurations had ended by then but for the comparator's last 3 s,
+  and the robsig run took 1,565 s
   for its rows (1,712 s) and 159 s for its faults. `make cpu` on the idle machine after it gave
   13.0 CPU minutes for the dc run at tt, 4.5 for startup and 1.93 for a model run (116 s, within
   its 2 minutes), against 15.8, 6.9 and 2.65 at fe09a1c on the same decks: the machine's speed
