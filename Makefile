@@ -29,9 +29,16 @@ configs: $(patsubst signoff/%.toml,run-%,$(CONFIGS))
 # the drawn blocks' own configurations, every one but the modulator's
 blocks: $(patsubst signoff/%.toml,run-%,$(filter-out $(SIGNOFF_CONFIG),$(CONFIGS)))
 
+# signoff starts runs in the order of the rows with one job slot a core, so the robsig run's
+# agree runs waited for its startup runs and then ran on alone at the end, and each of its
+# three faults had a third of the cores. With half as many slots again as there are cores, the
+# agree runs start beside the dc runs, the processes share the cores, and the faults run their
+# corners side by side.
+JOBS_robsig := $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 run-%: tools-signoff venv dwa layout model
 	@mkdir -p build
-	@signoff run signoff/$*.toml > build/signoff-$*.log 2>&1; status=$$?; cat build/signoff-$*.log; exit $$status
+	@signoff run signoff/$*.toml $(if $(JOBS_$*),-j $(JOBS_$*)) > build/signoff-$*.log 2>&1; status=$$?; cat build/signoff-$*.log; exit $$status
 
 # The robsig run compares the flow's delays with the committed ones before any bench runs;
 # the drawn blocks' runs do not need the flow.

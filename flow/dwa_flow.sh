@@ -21,12 +21,13 @@ for tool in make openroad yosys klayout magic sta python3; do
 done
 
 # ORFS
-# One thread keeps the run repeatable and within its share of the machine. ORFS's make does not
-# take the jobs of a parallel make that calls this script: its steps then ran out of order.
+# Four threads route the block in about 90 s against 145 s on one, and gave the same
+# 6_final.def, byte for byte, as one thread (one run of each). ORFS's make does not take the
+# jobs of a parallel make that calls this script: its steps then ran out of order.
 rm -rf "$work" "$out/dwa_delays.spice"
 mkdir -p "$work"
 orfs=(env -u MAKEFLAGS -u MFLAGS make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/dwa_config.mk" DWA_ROOT="$root"
-      WORK_HOME="$work" NUM_CORES=1)
+      WORK_HOME="$work" NUM_CORES=4)
 "${orfs[@]}" finish > "$out/orfs_finish.log" 2>&1 || fail "ORFS stopped, see $out/orfs_finish.log"
 "${orfs[@]}" drc > "$out/orfs_drc.log" 2>&1 || fail "KLayout DRC stopped, see $out/orfs_drc.log"
 
