@@ -29,12 +29,12 @@ configs: $(patsubst signoff/%.toml,run-%,$(CONFIGS))
 # the drawn blocks' own configurations, every one but the modulator's
 blocks: $(patsubst signoff/%.toml,run-%,$(filter-out $(SIGNOFF_CONFIG),$(CONFIGS)))
 
-# signoff starts runs in the order of the rows with one job slot a core, so the robsig run's
-# agree runs waited for its startup runs and then ran on alone at the end, and each of its
-# three faults had a third of the cores. With half as many slots again as there are cores, the
-# agree runs start beside the dc runs, the processes share the cores, and the faults run their
-# corners side by side.
-JOBS_robsig := $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# signoff gives each of the robsig run's three faults a third of its job slots, and with one
+# slot a core the fold_bias_slip fault ran its three corners two and then one. One slot more
+# than the cores gives each fault three. Half as many again as the cores let the agree runs
+# start beside the dc runs, but the shared cores then did less work a CPU second: the robsig
+# rows took 1,782 s in place of about 1,500 (design notes, Drawn comparator and OTA1).
+JOBS_robsig := $(shell echo $$(( $$(nproc) + 1 )))
 
 run-%: tools-signoff venv dwa layout model
 	@mkdir -p build

@@ -9,7 +9,8 @@ robsig whole modulator, power-up from every node at 0 V with zero input
 * The KLU solver and a 5 ns step ceiling halve the CPU time of the whole run.
 .option klu
 
-.param period=156.25n cycles=48 ramp=1u release=1.2u
+* 40 cycles hold the row's bound of 32 and eight cycles more in which the state must hold.
+.param period=156.25n cycles=40 ramp=1u release=1.2u
 
 * SUPPLY, REFERENCES, BIAS
 * Everything the bench supplies ramps with VDD, so no pin sits above the supply.

@@ -8,7 +8,7 @@ from .edges import value_at
 from .records import RecordError, read_table
 
 PERIOD = 156.25e-9
-CYCLES = 48
+CYCLES = 40                       # the bench's run: the row's 32 cycles and eight more
 CM_LIMIT = 20e-3
 CODE_CENTRE = 4
 CODE_RANGE = 1
