@@ -38,7 +38,10 @@ and 208.7 CPU minutes on 8 cores, both over their budgets of 30 minutes and 180 
 see below), which ran `signoff run` on signoff/robsig.toml (kind models), signoff/cdac1.toml,
 signoff/comparator.toml and signoff/ota1.toml (kind analog) side by side at the three corners
 (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C),
-with the routed DWA logic delays. All four ended SIGNOFF PASS. The worst corner is given.
+with the routed DWA logic delays. All four ended SIGNOFF PASS. The worst corner is given. The
+clean-clone CI run of c9f61a2, after the cost cuts below, also ended with all four SIGNOFF
+PASS and gave the same figures at the precision shown here, but for the in-loop row (0.0013
+against 0.0023 LSB at slow).
 
 Three blocks are drawn, and every bench that holds one simulates its Magic extraction
 (capacitance only): the cdac1 array (layout/cdac1.py), the comparator and OTA1 (Magic scripts,
@@ -115,20 +118,26 @@ crossings`), on the schematics before the comparator and OTA1 were drawn; doc/cr
 those figures. They were not rerun on the drawn blocks.
 
 The dc and startup runs are the whole modulator on transistors with the three drawn blocks
-extracted and the d_cosim DWA logic. `make cpu` on an idle machine, at commit ff0f5a2 after
-the CI run, gave 13.0 CPU minutes for the 138-cycle dc run at tt, over the 10-minute budget,
-4.5 for startup, and 1.93 for a model run with its block decks, within its 2-minute budget.
-The same command at fe09a1c gave 15.8, 6.9 and 2.65 CPU minutes on the same decks (the
-machine's speed moves by that much), so the model run's margin is thin. The CI run took 31.3
-minutes and 208.7 CPU minutes (user and system time of `.ci/run` and all it started, GNU
-time), over 30 minutes and 180 CPU minutes. Since the run of 8574a63 (35.1 minutes, 220.5 CPU
-minutes), the comparator and dwa_path benches step finely only near the clock edges, the
-quantizer rows read the quantizer deck that the model bench runs, the block decks run two at
-a time beside the agree run's transistors, and CI starts the DWA flow beside the tests and
-the drawn blocks' configurations ahead of the robsig run, which then runs alone. The whole
-runs keep ngspice's trtol of 1: at 7 the dc run took a third less time, but the DWA logic once
-changed d with its latch closed (design notes, Drawn comparator and OTA1). These three budgets
-are the unmet items in signoff/pending; every signoff row is met.
+extracted and the d_cosim DWA logic. `make cpu` on an idle machine, at commit c9f61a2 after
+its CI run, gave 14.3 CPU minutes for the 138-cycle dc run at tt, over the 10-minute budget,
+3.4 for the 40-cycle startup run, and 1.74 for a model run with its block decks, within its
+2-minute budget. The same command gave 13.0, 4.5 (48 cycles) and 1.93 at ff0f5a2 and 15.8,
+6.9 and 2.65 at fe09a1c on the same dc and model decks: the machine's speed moves by that
+much. The clean-clone CI run of c9f61a2 took 30.8 minutes and 201.5 CPU minutes (user and
+system time of `.ci/run` and all it started, GNU time), over 30 minutes and 180 CPU minutes;
+the project's CI machine took 35.9 minutes for 739a8ed, whose code is that of ff0f5a2 (31.3
+minutes here). Since the run
+of 8574a63 (35.1 minutes, 220.5 CPU minutes), the comparator and dwa_path benches step finely
+only near the clock edges, the quantizer rows read the quantizer deck that the model bench
+runs, the block decks run two at a time beside the agree run's transistors, CI starts the DWA
+flow, on four threads, beside the tests and the drawn blocks' configurations ahead of the
+robsig run, the startup run ends at 40 cycles, and the robsig run has one job slot more than
+the cores, so that its faults run their corners side by side. The whole-modulator runs, whose
+cycle counts and corners are the rows' own, took 8,720 of the 12,090 CPU seconds of that run
+(the analysis times in their logs). They keep ngspice's trtol of 1: at 7 the dc run took a
+third less time, but the DWA logic once changed d with its latch closed (design notes, Drawn
+comparator and OTA1). These three budgets are the unmet items in signoff/pending; every
+signoff row is met.
 
 ## Use
 

@@ -72,7 +72,7 @@ rerun. The model and agree benches run their block decks at the same corner and 
 | model against transistors, accumulated codes | at most 3 codes | 2 codes (tt) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
 | agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 1 (tt) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
 | agree run, one-cycle integrator state error | at most 0.1 LSB (own row) | 0.0213 LSB (fast) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
-| model run with its block decks, CPU time | 2 CPU minutes | 1.93 CPU minutes at tt (2.65 at fe09a1c) | `make cpu` at ff0f5a2, idle machine | model and block runs, extracted cdac1, comparator and OTA1; other blocks schematic |
+| model run with its block decks, CPU time | 2 CPU minutes | 1.74 CPU minutes at tt (1.93 at ff0f5a2, 2.65 at fe09a1c) | `make cpu` at c9f61a2, idle machine | model and block runs, extracted cdac1, comparator and OTA1; other blocks schematic |
 | DC input at 0.25 FS, mean output | 0.24 to 0.26 FS (tt), 0.23 to 0.27 FS | 0.252 FS (tt), 0.248 FS (slow) | CI run, dc | extracted cdac1, comparator and OTA1; other blocks schematic |
 | power at 1.8 V, 27 C | at most 2.5 mW | 0.766 mW | CI run, dc | extracted cdac1, comparator and OTA1; other blocks schematic |
 | start-up to settled common mode and codes | at most 32 cycles | 16 cycles (slow) | CI run, startup | extracted cdac1, comparator and OTA1; other blocks schematic |
@@ -157,6 +157,6 @@ signoff/pending:
 
 | item | figure | reason |
 |---|---|---|
-| dc run CPU time | 13.0 CPU minutes at tt against 10 (`make cpu` at ff0f5a2, idle machine; 15.8 at fe09a1c) | larger time steps saved at most 3%; trtol 7 saved a third but let the DWA logic change d with its latch closed; Newton limits and device bypass changed nothing; Gear integration took 40% more time points |
-| CI wall time | 31.3 minutes against 30 (CI run) | the comparator and dwa_path benches step finely only near the clock edges, the quantizer deck runs once a corner and sample, block decks run two at a time, and the DWA flow runs beside the tests with the drawn blocks' configurations ahead of the robsig run; the startup runs, then the agree runs (about 1,300 s each), then the faults set its length (34.3 minutes at fe09a1c) |
-| CI CPU time | 208.7 CPU minutes against 180 (CI run) | as above (213.0 at fe09a1c) |
+| dc run CPU time | 14.3 CPU minutes at tt against 10 (`make cpu` at c9f61a2, idle machine; 13.0 at ff0f5a2, 15.8 at fe09a1c) | larger time steps saved at most 3%; trtol 7 saved a third but let the DWA logic change d with its latch closed; Newton limits changed nothing; Gear integration took 40% more time points; device bypass took 4 to 14% off but would let the whole runs' comparators decide unlike the quantizer deck's; a longer d_cosim delay lost DWA outputs |
+| CI wall time | 30.8 minutes against 30 (clean-clone CI run of c9f61a2; 35.9 on the project's CI machine for 739a8ed, whose code is that of ff0f5a2, 31.3 here) | the comparator and dwa_path benches step finely only near the clock edges, the quantizer deck runs once a corner and sample, block decks run two at a time, the DWA flow runs on four threads beside the tests with the drawn blocks' configurations ahead of the robsig run, the startup run ends at 40 cycles, and the faults run their corners side by side; the whole-modulator runs, whose cycle counts and corners are the rows' own, took 8,720 of that run's 12,090 CPU seconds, and twelve job slots on eight cores made every run slower (design notes) |
+| CI CPU time | 201.5 CPU minutes against 180 (same run) | as above (208.7 at ff0f5a2) |

@@ -337,6 +337,55 @@ through each cell's extracted key.
   so no row was measured. Each fault's build step now gives Rn the same length in the copy's
   extraction (tests/faults/drawn_rn_length.py), and at tt the slips give 34 dB of OTA1 gain and
   42.5 dB of model SNDR.
+- The CI run of 739a8ed on the project's CI machine passed in 35.9 minutes against 31.3 for
+  ff0f5a2 here, so the cuts below aim at the whole run and not only at a few minutes.
+- On a 20-cycle copy of the dc deck at tt (run by hand, two decks side by side), the run took
+  8,496 accepted and 3,217 rejected time points, about 425 a cycle, most of them within 8 ns
+  of the clock's rise and from 78 to 88 ns into the cycle, where the clock generator, the
+  comparators and the DWA outputs switch. Ideal sources on the four references in place of
+  25 ohm and 100 pF left the count unchanged, so their decoupling does not set the step.
+  Device bypass (`.option bypass=1`) took 4% and 14% off the analysis time in two paired runs,
+  with the same counts; it was not taken, since a bypassed device keeps its current for
+  terminal changes within about 0.1% of its voltages, and the whole runs' comparators would
+  then no longer decide as the quantizer deck's do, which the agree_decisions row compares.
+- Moving half of the DWA latch delay into the d_cosim output delay, so that the cosimulation
+  rarely cuts the time step, gave no "XSPICE time is behind vtime" event in those 20 cycles,
+  but d0 to d7 then lost updates: unit 3 stayed low from cycle 5 on and v2 lay up to 12 LSB
+  outside the decided code's bin. d_cosim posts its output in the step in which it ran, and
+  when ngspice rejects that step the event is dropped and the logic does not post it again.
+  With its 1 ps delay the output goes out in a re-run step that ends 0.33 ps after it. The
+  DWA model keeps its 1 ps, and trtol stays at 1 as before.
+- The agree run lets 16 cycles settle. Read again from the records of the CI run of 235292a
+  with 8, the largest accumulated difference would be 4 codes at tt against 3, so the 16 stay.
+- dwa_path with step marks every 80 ps in place of 40 ps took about 135 s a corner on a quiet
+  machine, but its trip point moved by 8 uV at fast (410.8 against 402.9 uV), more than the
+  1 uV overdrive taken about it, while the paths moved by at most 0.02 ns. The marks stay at
+  40 ps.
+- The DWA flow now routes on four threads: about 90 s against 145 s on one, with the same
+  6_final.def byte for byte, so the robsig run started 1 minute 42 s and 2 minutes 3 s into the
+  next two CI runs against 2 minutes 34 s. The startup run ends at 40 cycles in place of 48,
+  eight beyond its row's bound: every corner settles by cycle 16, and the run takes a sixth
+  less time.
+- signoff starts runs in the order of the rows, one job slot a core, and gives each fault a
+  third of the slots. With half as many slots again as the cores (the clean-clone CI run of
+  235292a) the agree runs started 33 to 59 s into the robsig run, beside the dc runs, but every
+  run then did less work a CPU second: dc took 1,659 to 1,712 s and agree 1,665 to 1,734 s,
+  the rows 1,782 s, and CI 32.9 minutes and 229.4 CPU minutes. The faults took 88 s in place
+  of 159, since fold_bias_slip ran its three model corners side by side. With one slot more
+  than the cores (c9f61a2) the faults kept their 88 s, the agree runs started when the
+  dwa_path and startup runs ended (295 to 301 s in), and CI took 30.8 minutes and 201.5 CPU
+  minutes; the dc runs took 1,277 to 1,374 s, against 1,052 to 1,161 s in the run of c280bbe,
+  so this machine ran slower in that run. The whole-modulator runs at each corner, whose
+  cycle counts are the rows' own, and the model's fifteen mismatch samples make up about
+  three quarters of the CPU time, and each keeps its length: the whole-modulator runs alone
+  took 8,720 of the 12,090 CPU seconds of the run of c9f61a2 (the analysis times in their
+  logs). `make cpu` on the idle machine after that run gave 14.3 CPU minutes for the dc run at
+  tt (13.0 at ff0f5a2 on the same deck), 3.4 for the 40-cycle startup run and 1.74 for a model
+  run. The dc and CI budgets stand pending.
+- In the agree run of that CI run, from cycle 18 on, v1 lay within -0.29 to 0.31 V and v2
+  within -0.39 to 0.41 V differential at each decision, with their common modes within 11 mV
+  of VCM at every corner (0.907 V at tt against 0.900 V): the plan's swings at -3 dBFS, 0.43
+  and 0.56 V, scaled to the run's -6 dBFS.
 
 ## Model
 - The model (model/robsig_model.sv around rtl/dwa.sv) takes its terms from the block decks of
