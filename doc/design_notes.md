@@ -364,8 +364,8 @@ through each cell's extracted key.
 - The DWA flow now routes on four threads: about 90 s against 145 s on one, with the same
   6_final.def byte for byte, so the robsig run started 1 minute 42 s and 2 minutes 3 s into the
   next two CI runs against 2 minutes 34 s. The startup run ends at 40 cycles in place of 48,
-  eight beyond its row's bound: every corner settles by cycle 16, and the run takes a sixth
-  less time.
+  eight beyond its row's bound: every corner settles by cycle 16, and the run has a sixth
+  fewer cycles.
 - signoff starts runs in the order of the rows, one job slot a core, and gives each fault a
   third of the slots. With half as many slots again as the cores (the clean-clone CI run of
   235292a) the agree runs started 33 to 59 s into the robsig run, beside the dc runs, but every
@@ -376,12 +376,10 @@ through each cell's extracted key.
   dwa_path and startup runs ended (295 to 301 s in), and CI took 30.8 minutes and 201.5 CPU
   minutes; the dc runs took 1,277 to 1,374 s, against 1,052 to 1,161 s in the run of c280bbe,
   so this machine ran slower in that run. The whole-modulator runs at each corner, whose
-  cycle counts are the rows' own, and the model's fifteen mismatch samples make up about
-  three quarters of the CPU time, and each keeps its length: the whole-modulator runs alone
-  took 8,720 of the 12,090 CPU seconds of the run of c9f61a2 (the analysis times in their
-  logs). `make cpu` on the idle machine after that run gave 14.3 CPU minutes for the dc run at
-  tt (13.0 at ff0f5a2 on the same deck), 3.4 for the 40-cycle startup run and 1.74 for a model
-  run. The dc and CI budgets stand pending.
+  cycle counts are the rows' own, keep their length: they took 8,720 of the 12,090 CPU
+  seconds of the run of c9f61a2 (the analysis times in their logs). `make cpu` on the idle
+  machine after that run gave 14.3 CPU minutes for the dc run at tt (13.0 at ff0f5a2 on the
+  same deck), 3.4 for the 40-cycle startup run and 1.74 for a model run. The dc and CI budgets stand pending.
 - In the agree run of that CI run, from cycle 18 on, v1 lay within -0.29 to 0.31 V and v2
   within -0.39 to 0.41 V differential at each decision, with their common modes within 11 mV
   of VCM at every corner (0.907 V at tt against 0.900 V): the plan's swings at -3 dBFS, 0.43
