@@ -118,27 +118,27 @@ crossings`), on the schematics before the comparator and OTA1 were drawn; doc/cr
 those figures. They were not rerun on the drawn blocks.
 
 The dc and startup runs are the whole modulator on transistors with the three drawn blocks
-extracted and the d_cosim DWA logic. `make cpu` on an idle machine, at commit c9f61a2 after
-its CI run, gave 14.3 CPU minutes for the 138-cycle dc run at tt, over the 10-minute budget,
-3.4 for the 40-cycle startup run, and 1.74 for a model run with its block decks, within its
-2-minute budget. The same command gave 13.0, 4.5 (48 cycles) and 1.93 at ff0f5a2 and 15.8,
-6.9 and 2.65 at fe09a1c on the same dc and model decks: the machine's speed moves by that
-much. The clean-clone CI run of e5a1015, the last before this text, whose code is that of
-c9f61a2, took 29.0 minutes and 189.8 CPU minutes (user and system time of `.ci/run` and all it
-started, GNU time), against budgets of 30 minutes and 180 CPU minutes, and ended with all four
+extracted and the d_cosim DWA logic. `make cpu` on an idle machine, at commit c9f61a2 after its
+CI run, gave 14.3 CPU minutes for the 138-cycle dc run at tt, over the 10-minute budget, 3.4
+for the 40-cycle startup run, and 1.74 for a model run with its block decks, within its
+2-minute budget. The same command gave 13.0, 4.5 (48 cycles) and 1.93 at ff0f5a2 and 15.8, 6.9
+and 2.65 at fe09a1c on the same dc and model decks: the machine's speed moves by that much. The
+clean-clone CI run of e5a1015, the last before this text, whose code is that of c9f61a2, took
+29.0 minutes and 189.8 CPU minutes (user and system time of `.ci/run` and all it started, GNU
+time), against budgets of 30 minutes and 180 CPU minutes, and ended with all four
 configurations SIGNOFF PASS; the run of c9f61a2 took 30.8 minutes and 201.5 CPU minutes, and
 the project's CI machine took 35.9 minutes for 739a8ed, whose code is that of ff0f5a2 (31.3
 minutes here). Since the run of 8574a63 (35.1 minutes, 220.5 CPU minutes), the comparator and
 dwa_path benches step finely only near the clock edges, the quantizer rows read the quantizer
-deck that the model bench runs, the block decks run two at a time beside the agree run's transistors, CI starts the DWA
-flow, on four threads, beside the tests and the drawn blocks' configurations ahead of the
-robsig run, the startup run ends at 40 cycles, and the robsig run has one job slot more than
-the cores, so that its faults run their corners side by side. The whole-modulator runs, whose
-cycle counts and corners are the rows' own, took 8,720 of the 12,090 CPU seconds of the run of
-c9f61a2 (the analysis times in their logs). They keep ngspice's trtol of 1: at 7 the dc run took a
-third less time, but the DWA logic once changed d with its latch closed (design notes, Drawn
-comparator and OTA1). These three budgets are the unmet items in signoff/pending; every
-signoff row is met.
+deck that the model bench runs, the block decks run two at a time beside the agree run's
+transistors, CI starts the DWA flow, on four threads, beside the tests and the drawn blocks'
+configurations ahead of the robsig run, the startup run ends at 40 cycles, and the robsig run
+has one job slot more than the cores, so that its faults run their corners side by side. The
+whole-modulator runs, whose cycle counts and corners are the rows' own, took 8,720 of the
+12,090 CPU seconds of the run of c9f61a2 (the analysis times in their logs). They keep
+ngspice's trtol of 1: at 7 the dc run took a third less time, but the DWA logic once changed d
+with its latch closed (design notes, Drawn comparator and OTA1). These three budgets are the
+unmet items in signoff/pending; every signoff row is met.
 
 ## Use
 
