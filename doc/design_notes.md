@@ -343,9 +343,9 @@ through each cell's extracted key.
   8,496 accepted and 3,217 rejected time points, about 425 a cycle, most of them within 8 ns
   of the clock's rise and from 78 to 88 ns into the cycle, where the clock generator, the
   comparators and the DWA outputs switch. Ideal sources on the four references in place of
-  25 ohm and 100 pF left the count unchanged, so their decoupling does not set the step.
+  25 ohm and 100 pF left the count within 1%, so their decoupling does not set the step.
   Device bypass (`.option bypass=1`) took 4% and 14% off the analysis time in two paired runs,
-  with the same counts; it was not taken, since a bypassed device keeps its current for
+  with about the same counts; it was not taken, since a bypassed device keeps its current for
   terminal changes within about 0.1% of its voltages, and the whole runs' comparators would
   then no longer decide as the quantizer deck's do, which the agree_decisions row compares.
 - Moving half of the DWA latch delay into the d_cosim output delay, so that the cosimulation
