@@ -190,9 +190,9 @@ Each case below is kept with its fix and the run or test that covers it.
        capacitance kept, and given to signoff through each cell's extracted key
        (layout/extract.tcl, layout/merge_fingers.py). A merged device carries the fingers'
        total width and nf, never m=. .ci/run runs the configurations side by side.
-     - ``make cpu`` at c9f61a2 and the clean-clone CI runs of c9f61a2 and e5a1015 written in
-       the README, which measured the dc run at 14.3 CPU minutes and CI at 30.8 and 29.0
-       minutes and 201.5 and 189.8 CPU minutes, all three budgets pending, and a model run
+     - ``make cpu`` at c9f61a2 and the clean-clone CI runs of c9f61a2, e5a1015 and 29027e9
+       written in the README, which measured the dc run at 14.3 CPU minutes and CI at 30.8,
+       29.0 and 31.1 minutes and 201.5, 189.8 and 211.6 CPU minutes, all three budgets pending, and a model run
        at 1.74 CPU minutes, within its budget (1.93 at ff0f5a2 and 2.65 at fe09a1c, as the
        machine's speed moved); signoff's match of the merged netlist against the schematic; the OTA1 offset samples on the merged netlist
        set beside the schematic's in the design notes.

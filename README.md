@@ -123,10 +123,11 @@ CI run, gave 14.3 CPU minutes for the 138-cycle dc run at tt, over the 10-minute
 for the 40-cycle startup run, and 1.74 for a model run with its block decks, within its
 2-minute budget. The same command gave 13.0, 4.5 (48 cycles) and 1.93 at ff0f5a2 and 15.8, 6.9
 and 2.65 at fe09a1c on the same dc and model decks: the machine's speed moves by that much. The
-clean-clone CI run of e5a1015, the last before this text, whose code is that of c9f61a2, took
-29.0 minutes and 189.8 CPU minutes (user and system time of `.ci/run` and all it started, GNU
+clean-clone CI run of 29027e9, the last before this text, whose code is that of c9f61a2, took
+31.1 minutes and 211.6 CPU minutes (user and system time of `.ci/run` and all it started, GNU
 time), against budgets of 30 minutes and 180 CPU minutes, and ended with all four
-configurations SIGNOFF PASS; the run of c9f61a2 took 30.8 minutes and 201.5 CPU minutes, and
+configurations SIGNOFF PASS; the runs of e5a1015 and c9f61a2, the same code, took 29.0 and 30.8
+minutes and 189.8 and 201.5 CPU minutes, and
 the project's CI machine took 35.9 minutes for 739a8ed, whose code is that of ff0f5a2 (31.3
 minutes here). Since the run of 8574a63 (35.1 minutes, 220.5 CPU minutes), the comparator and
 dwa_path benches step finely only near the clock edges, the quantizer rows read the quantizer

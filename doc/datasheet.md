@@ -158,5 +158,5 @@ signoff/pending:
 | item | figure | reason |
 |---|---|---|
 | dc run CPU time | 14.3 CPU minutes at tt against 10 (`make cpu` at c9f61a2, idle machine; 13.0 at ff0f5a2, 15.8 at fe09a1c) | larger time steps saved at most 3%; trtol 7 saved a third but let the DWA logic change d with its latch closed; Newton limits changed nothing; Gear integration took 40% more time points; device bypass took 4 to 14% off but would let the whole runs' comparators decide unlike the quantizer deck's; a longer d_cosim delay lost DWA outputs |
-| CI wall time | 29.0 minutes in the clean-clone CI run of e5a1015 and 30.8 in that of c9f61a2 (the same code) against 30; 35.9 on the project's CI machine for 739a8ed, whose code is that of ff0f5a2 and took 31.3 here | the comparator and dwa_path benches step finely only near the clock edges, the quantizer deck runs once a corner and sample, block decks run two at a time, the DWA flow runs on four threads beside the tests with the drawn blocks' configurations ahead of the robsig run, the startup run ends at 40 cycles, and the faults run their corners side by side; the whole-modulator runs, whose cycle counts and corners are the rows' own, took 8,720 of the 12,090 CPU seconds of the run of c9f61a2, and twelve job slots on eight cores made every run slower (design notes) |
-| CI CPU time | 189.8 CPU minutes against 180 (run of e5a1015; 201.5 for c9f61a2) | as above (208.7 at ff0f5a2) |
+| CI wall time | 31.1 minutes in the clean-clone CI run of 29027e9, 29.0 in that of e5a1015 and 30.8 in that of c9f61a2 (the same code) against 30; 35.9 on the project's CI machine for 739a8ed, whose code is that of ff0f5a2 and took 31.3 here | the comparator and dwa_path benches step finely only near the clock edges, the quantizer deck runs once a corner and sample, block decks run two at a time, the DWA flow runs on four threads beside the tests with the drawn blocks' configurations ahead of the robsig run, the startup run ends at 40 cycles, and the faults run their corners side by side; the whole-modulator runs, whose cycle counts and corners are the rows' own, took 8,720 of the 12,090 CPU seconds of the run of c9f61a2, and twelve job slots on eight cores made every run slower (design notes) |
+| CI CPU time | 211.6 CPU minutes against 180 (run of 29027e9; 189.8 for e5a1015, 201.5 for c9f61a2) | as above (208.7 at ff0f5a2) |

@@ -381,8 +381,8 @@ through each cell's extracted key.
   machine after that run gave 14.3 CPU minutes for the dc run at tt (13.0 at ff0f5a2 on the
   same deck), 3.4 for the 40-cycle startup run and 1.74 for a model run. The clean-clone CI run
   of e5a1015, whose code is that of c9f61a2, took 29.0 minutes and 189.8 CPU minutes, its
-  robsig rows 1,537 s and faults 78 s. The dc and CI budgets stand pending, since the same code
-  took 30.8 minutes in the run before.
+  robsig rows 1,537 s and faults 78 s, and that of 29027e9, with the same code, 31.1 minutes and
+  211.6 CPU minutes (rows 1,675 s, faults 77 s). The dc and CI budgets stand pending.
 - In the agree run of that CI run, from cycle 18 on, v1 lay within -0.29 to 0.31 V and v2
   within -0.39 to 0.41 V differential at each decision, with their common modes within 11 mV
   of VCM at every corner (0.907 V at tt against 0.900 V): the plan's swings at -3 dBFS, 0.43
