@@ -8,7 +8,6 @@ Cclk clk 0 50f ; pad and wire
 
 * BIAS
 Ibias ib 0 10u
-Rbias ib 0 1meg
 
 XDUT clk ib ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd 0 clkgen
 

@@ -13,7 +13,6 @@ Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 77.925n 156.25n)
 Rclk clk_src clk 50
 Cclk clk 0 50f ; pad and wire
 Ibias ib 0 10u
-Rbias ib 0 1meg
 Xclkgen clk ib ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr vdd 0 clkgen
 
 * SWITCH GATE LOADS

@@ -18,8 +18,8 @@ Ccm vcm 0 100p
 Vcmi vcmi_src 0 0.5
 Rcmi vcmi_src vcmi 25
 Ccmi vcmi 0 100p
+* The pin gets exactly its 10 uA. A resistor beside the source would add its own current.
 Ibias vdd ibias 10u
-Rbias vdd ibias 1meg
 Xbias ibias ib1 ib2 ibclk ic1 ic2 vdd 0 bias
 
 * CLOCK

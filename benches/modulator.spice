@@ -23,7 +23,6 @@ Vcmi vcmi_src 0 0.5
 Rcmi vcmi_src vcmi 25
 Ccmi vcmi 0 100p
 Ibias vdd ibias 10u
-Rbias vdd ibias 1meg
 
 * CLOCK AND CONTROL
 Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})

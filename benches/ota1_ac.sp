@@ -10,7 +10,6 @@ Vss vss 0 0
 * INTEGRATE PHASE
 * ph2 high: Cs1 on the summing nodes, CMFB refresh caps across the outputs
 Iib_i vdd ibias_i 10u
-Rib_i vdd ibias_i 1meg
 Xbias_i ibias_i ib_i vdd vdd ref_i spare_i vdd vss bias
 Rspare_i spare_i 0 150k
 Xota_i sump_i sumn_i oap_i oan_i cmfb_i ib_i vdd vss ota1
@@ -31,7 +30,6 @@ Cwn_i outn_i 0 15f
 * SAMPLING PHASE
 * ph1 high: the array sits on VCMI, int2 samples the outputs on Cs2
 Iib_s vdd ibias_s 10u
-Rib_s vdd ibias_s 1meg
 Xbias_s ibias_s ib_s vdd vdd ref_s spare_s vdd vss bias
 Rspare_s spare_s 0 150k
 Xota_s sump_s sumn_s oap_s oan_s cmfb_s ib_s vdd vss ota1

@@ -10,7 +10,6 @@ Vss vss 0 0
 * INTEGRATE PHASE
 * ph2 high: Cs2 and the DAC units on the summing nodes, comparator plates released
 Iib_i vdd ibias_i 10u
-Rib_i vdd ibias_i 1meg
 Xbias_i ibias_i vdd ib_i vdd spare_i ref_i vdd vss bias
 Rspare_i spare_i 0 150k
 Xota_i sump_i sumn_i oap_i oan_i cmfb_i ib_i vdd vss ota2
@@ -68,7 +67,6 @@ Xqpn7_i outn_i vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 a
 * SAMPLING PHASE
 * ph1 high: Cs2 and the DAC units off the summing nodes, comparator plates on v2
 Iib_s vdd ibias_s 10u
-Rib_s vdd ibias_s 1meg
 Xbias_s ibias_s vdd ib_s vdd spare_s ref_s vdd vss bias
 Rspare_s spare_s 0 150k
 Xota_s sump_s sumn_s oap_s oan_s cmfb_s ib_s vdd vss ota2

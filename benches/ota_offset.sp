@@ -10,7 +10,6 @@ Vss vss 0 0
 
 * OTA1
 Iib_1 vdd ibias_1 10u
-Rib_1 vdd ibias_1 1meg
 Xbias_1 ibias_1 ib_1 vdd vdd ref_1 spare_1 vdd vss bias
 Rspare_1 spare_1 0 150k
 Xota_1 inp_1 inn_1 outp_1 outn_1 cmfb_1 ib_1 vdd vss ota1
@@ -18,7 +17,6 @@ Xcmfb_1 outp_1 outn_1 vcm cmfb_1 ref_1 vss vdd vdd vss vdd vss cmfb
 
 * OTA2
 Iib_2 vdd ibias_2 10u
-Rib_2 vdd ibias_2 1meg
 Xbias_2 ibias_2 vdd ib_2 vdd spare_2 ref_2 vdd vss bias
 Rspare_2 spare_2 0 150k
 Xota_2 inp_2 inn_2 outp_2 outn_2 cmfb_2 ib_2 vdd vss ota2

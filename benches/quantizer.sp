@@ -20,7 +20,6 @@ Vcmi vcmi_src 0 0.5
 Rcmi vcmi_src vcmi 25
 Ccmi vcmi 0 100p
 Ibias vdd ibias 10u
-Rbias vdd ibias 1meg
 Xbias ibias ib1 ib2 ibclk ic1 ic2 vdd 0 bias
 Rib1 ib1 vdd 100k ; first OTA's bias diode, absent here
 

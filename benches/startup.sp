@@ -28,7 +28,6 @@ Vcmi vcmi_src 0 pwl(0 0 {ramp} 0.5)
 Rcmi vcmi_src vcmi 25
 Ccmi vcmi 0 100p
 Ibias vdd ibias pwl(0 0 {ramp} 10u)
-Rbias vdd ibias 1meg
 
 * ZERO INPUT
 Rinp vcm_src vinp 50

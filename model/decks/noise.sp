@@ -57,7 +57,6 @@ Vcmi_i vcmi_src_i 0 0.5
 Rcmi_i vcmi_src_i vcmi_i 25
 Ccmi_i vcmi_i 0 100p
 Ibias vdd ibias 10u
-Rbias vdd ibias 1meg
 Xbias ibias ib1 vdd vdd ic1 spare vdd 0 bias
 Rspare spare 0 150k
 Xint1 vinp_i vinn_i vrefp_i vrefn_i vcmi_i vcm_i v1p v1n ib1 ic1 0 vdd 0 vdd vdd 0

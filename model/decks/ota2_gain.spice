@@ -6,7 +6,6 @@ Vddb vddb 0 {vdd}
 Xota_g inp_g inn_g outp_g outn_g cmfb_g ib_g vdda 0 ota2
 Vddc vddc 0 {vdd}
 Iib_g vddb ibias_g 10u
-Rib_g vddb ibias_g 1meg
 Rspare_g spare_g 0 150k
 Xbias_g ibias_g vddb ib_g vddb spare_g ref_g vddb 0 bias
 Xfixture_g inp_g inn_g outp_g outn_g cmfb_g ref_g vddc vset gain_fixture
