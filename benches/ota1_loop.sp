@@ -1,6 +1,6 @@
 ota1_loop: OTA1 alone, differential loop gain in both phases
 
-* The drawn OTA1 with its integrator capacitors, an ideal 10 uA bias sink in place of the
+* The drawn OTA1 with its integrator capacitors, an ideal 12.5 uA bias sink in place of the
 * bias block and the CMFB block's capacitors in place of that block, so that the bench holds
 * no cell but OTA1. The common mode is held by an ideal servo through a choke. ota1_ac runs
 * the same OTA1 with the bias and CMFB blocks and the common-mode loop.
@@ -15,7 +15,7 @@ Vref ref 0 0.6 ; near the CMFB replica's gate, the servo takes up the rest
 * INTEGRATE PHASE
 * ph2 high: Cs1 on the summing nodes, the CMFB's 50 fF sense and 40 fF refresh capacitors
 * from each output to the CMFB node
-Iib_i ib_i 0 10u
+Iib_i ib_i 0 12.5u
 Xota_i sump_i sumn_i oap_i oan_i cmfb_i ib_i vdd vss ota1
 Ccp_i outp_i cmfb_i 90f ; CMFB sense and refresh
 Ccn_i outn_i cmfb_i 90f ; CMFB sense and refresh
@@ -31,7 +31,7 @@ Cwn_i outn_i 0 15f
 * SAMPLING PHASE
 * ph1 high: the array sits on VCMI, int2 samples the outputs on Cs2, and only the CMFB's
 * 50 fF sense capacitors stay on the outputs
-Iib_s ib_s 0 10u
+Iib_s ib_s 0 12.5u
 Xota_s sump_s sumn_s oap_s oan_s cmfb_s ib_s vdd vss ota1
 Ccp_s outp_s cmfb_s 50f ; CMFB sense
 Ccn_s outn_s cmfb_s 50f ; CMFB sense

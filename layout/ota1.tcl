@@ -368,9 +368,11 @@ supply vss $top
 # The three res_high_po are one kit array turned to lie across the cell, Rp on top.
 set top [expr {$bottom - 3.0}]
 set wide 27.5
+set length 40
+set end [expr {$length / 2.0 + 1.0}]
 set y [expr {$top - 1.5 - 0.83}]
 set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-foreach {key value} {l 48 nx 3 guard 0} {dict set p $key $value}
+foreach {key value} [list l $length nx 3 guard 0] {dict set p $key $value}
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 resistors {*}$p
 select cell resistors
@@ -380,19 +382,19 @@ move to [um [expr {-[magic::i2u [box width]] / 2.0}]] [um [expr {$y - [magic::i2
 select clear
 foreach net {prep nrep nsink} x {-21 -20 -19} row {1 0 -1} {
     set yy [expr {$y + 0.83 * $row}]
-    via1 -25.0 $yy
-    track $yy -25.2 [expr {$x + 0.2}]
+    via1 -$end $yy
+    track $yy [expr {min(-$end, $x) - 0.2}] [expr {max(-$end, $x) + 0.2}]
     via2 $x $yy
     column $x [expr {$yy - 0.2}] [expr {[set $net] + 0.2}]
     tag $net m3 $x [expr {$yy + 1.0}]
 }
-via1 25.0 [expr {$y + 0.83}]
-track [expr {$y + 0.83}] 20.8 25.2
+via1 $end [expr {$y + 0.83}]
+track [expr {$y + 0.83}] [expr {min($end, 21) - 0.2}] [expr {max($end, 21) + 0.2}]
 via2 21 [expr {$y + 0.83}]
 column 21 [expr {$y + 0.83 - 0.2}] [expr {$vddres + 0.2}]
 foreach row {0 -1} {
     set yy [expr {$y + 0.83 * $row}]
-    rect m1 24.9 [expr {$yy - 0.125}] $wide [expr {$yy + 0.125}]
+    rect m1 [expr {$end - 0.1}] [expr {$yy - 0.125}] $wide [expr {$yy + 0.125}]
 }
 set bottom [expr {$y - 0.83 - 1.5}]
 ring -$wide $bottom $wide $top psd psc
