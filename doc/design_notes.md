@@ -388,6 +388,42 @@ through each cell's extracted key.
   of VCM at every corner (0.907 V at tt against 0.900 V): the plan's swings at -3 dBFS, 0.43
   and 0.56 V, scaled to the run's -6 dBFS.
 
+## First integrator settling
+- Every deck that used the bias block fed its pin from a 10 uA source with 1 Mohm beside it,
+  and the clock generator's decks sank 10 uA with 1 Mohm to ground beside the sink. The pin
+  then got 10 uA plus (VDD - V(ibias)) / 1 Mohm, 10.95 uA at slow and 85 C, above the 10 uA of
+  the pin table. With the resistors taken out, int1_settle at slow, 1.62 V gave 0.0955 % at
+  85 C against 0.05 % (0.0364 % with the resistor) and 0.0333 % at -40 C (`signoff sim
+  signoff/robsig.toml int1_settle --corner slow --at temp=-40,85`, extracted cdac1 and OTA1).
+- The largest step is slew-bound. When ph2d steps the bottom plates by 1 V, v1 is thrown to
+  -0.88 V differential against its final 0.52 V, both summing nodes move by about 0.6 V, and
+  OTA1 has to move the whole 0.8 pC through Cf1 at half its 60 uA tail, which took about 27 of
+  the 60 ns (inner nodes plotted from a copy of that deck at slow, 85 C). The linear part
+  (4.7 ns time constant) started too late.
+- OTA1 now takes 12.5 uA from the bias block, five 2.5 um fingers against the diode's four, and
+  its CMFB replica 6.25 uA, so its tail runs at 75 uA and the sinks keep the replica's density.
+  OTA2 and the clock generator keep 10 uA through mirrors of the same fingers.
+- Attempt 1 kept the 48 um bias resistors. Their drops rose by a quarter with the current, and
+  OTA1's gain drop over +/-0.25 V a side at ss, 1.62 V, 85 C rose from 2.64 to 5.99 dB against
+  4 dB (ota1_ac with `--at temp=85`; 2.35 dB at slow).
+- Attempt 2 cut the resistors to 38.4 um, which keeps the drops of the 10 uA design. The sinks
+  and loads then ran at a quarter more current density with the same drop, and the DC gain at
+  fast fell from 65.1 to 63.1 dB, and to 61.1 dB at ff, 1.62 V, 85 C (63.2 dB at 10 uA).
+  The 10 uA figures and the scan below come from copies of the ota1_ac deck with the bias
+  block and the resistor lengths of the extraction edited.
+- A scan of 38.4 to 46 um, NMOS and PMOS resistors together and apart, found no length that
+  gives both 65 dB at fast and less than 3 dB of drop at ss, 1.62 V, 85 C. The resistors are
+  40 um. ota1_ac on the redrawn OTA1 gives 64.1 dB at fast and a drop of 3.32 dB at ss,
+  1.62 V, 85 C, and int1_settle 0.0112 % at slow, 85 C and 0.0062 % at -40 C. Keeping every
+  margin of the 10 uA design would take sinks, loads and cascodes a quarter wider, which
+  redraws most of OTA1.
+- fold_bias_slip with Rn at 100 um left the model at 76.64 dB at fast (`signoff run
+  signoff/robsig.toml --only faults`), so the fault was caught at tt and slow only. At 120 um
+  the model bench on a patched copy gives 60.69 dB at fast and 22.20 dB at tt.
+- At exactly 10 uA OTA2's lowest gain at ff, 1.62 V, 85 C is 60.28 dB against the 61.2 dB of
+  the CI run of ff0f5a2, which fed it about 10.9 uA. The former bias block gives 60.31 dB in the same
+  deck, so the pin current moved it, not the finger split.
+
 ## Model
 - The model (model/robsig_model.sv around rtl/dwa.sv) takes its terms from the block decks of
   the same corner and seed: the eight thresholds from the quantizer bench, the unit ratios of
