@@ -190,12 +190,12 @@ Each case below is kept with its fix and the run or test that covers it.
        capacitance kept, and given to signoff through each cell's extracted key
        (layout/extract.tcl, layout/merge_fingers.py). A merged device carries the fingers'
        total width and nf, never m=. .ci/run runs the configurations side by side.
-     - ``make cpu`` at c9f61a2 and the clean-clone CI runs of c9f61a2, e5a1015 and 29027e9
-       written in the README, which measured the dc run at 14.3 CPU minutes and CI at 30.8,
-       29.0 and 31.1 minutes and 201.5, 189.8 and 211.6 CPU minutes, all three budgets pending, and a model run
-       at 1.74 CPU minutes, within its budget (1.93 at ff0f5a2 and 2.65 at fe09a1c, as the
-       machine's speed moved); signoff's match of the merged netlist against the schematic; the OTA1 offset samples on the merged netlist
-       set beside the schematic's in the design notes.
+     - ``make cpu`` at 8e28686 and the clean-clone CI run of 8e28686 written in the README,
+       which measured the dc run at 14.9 CPU minutes, a model run at 2.71 CPU minutes (1.74
+       at c9f61a2, as the machine's speed moved) and CI at 30.1 minutes and 204.0 CPU
+       minutes, all four budgets pending; signoff's match of the merged netlist against the
+       schematic; the OTA1 offset samples on the merged netlist set beside the schematic's in
+       the design notes.
    * - R18
      - A StrongARM's offset is set by the balance of its integration nodes. An input pair
        drawn with one side's drain on both outer strips puts 1 to 3 fF (12 to 40%) more on
@@ -208,3 +208,9 @@ Each case below is kept with its fix and the run or test that covers it.
      - The comparator bench on the extracted cell (signoff/comparator.toml), which prints
        the four node capacitances and their differences in percent; quantizer_thresholds,
        quantizer_spread and inloop_thresholds on the drawn comparator in the robsig run.
+   * - R19
+     - Benches fed ibias 10.95 uA, with 1 Mohm beside the source. At exactly 10 uA int1
+       settled to 0.096 % at slow, 85 C.
+     - serious
+     - Exact 10 uA. OTA1 takes 12.5 uA, with 40 um bias resistors.
+     - int1_settle at slow, both temperature ends.

@@ -66,7 +66,7 @@ def main(argv):
     curve = sorted((gain[f"level_{k}_v"], gain[f"gain_{k}_db"]) for k in range(count))
     figure, axes = plt.subplots(figsize=(6, 3.6))
     axes.plot([c[0] for c in curve], [c[1] for c in curve], marker="o", markersize=3)
-    axes.set(xlabel="differential output (V)", ylabel="DC gain (dB)", title="OTA1 with its integrator load, schematic")
+    axes.set(xlabel="differential output (V)", ylabel="DC gain (dB)", title="OTA1 with its integrator load, extracted")
     axes.grid(True, linewidth=0.3)
     save(figure, "ota1_gain.png")
     return 0

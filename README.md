@@ -33,15 +33,13 @@ in the latched d[7:0], which is the code that was fed back.
 
 ## Results
 
-Every row figure comes from the clean-clone CI run of commit ff0f5a2 (`.ci/run`, 31.3 minutes
-and 208.7 CPU minutes on 8 cores, both over their budgets of 30 minutes and 180 CPU minutes;
+Every row figure comes from the clean-clone CI run of commit 8e28686 (`.ci/run`, 30.1 minutes
+and 204.0 CPU minutes on 8 cores, both over their budgets of 30 minutes and 180 CPU minutes;
 see below), which ran `signoff run` on signoff/robsig.toml (kind models), signoff/cdac1.toml,
 signoff/comparator.toml and signoff/ota1.toml (kind analog) side by side at the three corners
 (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C),
-with the routed DWA logic delays. All four ended SIGNOFF PASS. The worst corner is given. The
-clean-clone CI run of c9f61a2, after the cost cuts below, also ended with all four SIGNOFF
-PASS and gave the same figures at the precision shown here, but for the in-loop row (0.0013
-against 0.0023 LSB at slow).
+with the routed DWA logic delays. All four ended SIGNOFF PASS. The worst corner is given. Every
+bench feeds the ibias pin exactly 10 uA, of which the bias block mirrors 12.5 uA to OTA1.
 
 Three blocks are drawn, and every bench that holds one simulates its Magic extraction
 (capacitance only): the cdac1 array (layout/cdac1.py), the comparator and OTA1 (Magic scripts,
@@ -49,97 +47,89 @@ extracted flat with parallel devices merged into their total width). The other b
 CMFB, bias, cdac2, ladder, clock generator, DAC drivers) are schematics. The source column says
 which drawn blocks a figure's bench holds. signoff/comparator.toml and signoff/ota1.toml hold
 each drawn block alone: the comparator bench on ideal phases with the clock generator's typical
-timing, and ota1_loop with an ideal 10 uA bias sink and the CMFB block's capacitors. The model
-figures that no row judges (DWA off, peak SNDR, maximum stable amplitude, noise) come from
-earlier model bench runs named in doc/datasheet.md. doc/datasheet.md has the same table with the
+timing, and ota1_loop with an ideal 12.5 uA bias sink and the CMFB block's capacitors. The model
+figures that no row judges (DWA off, peak SNDR, maximum stable amplitude, noise) come from the
+model bench runs of the same CI run. doc/datasheet.md has the same table with those figures, the
 model's plots and the layouts.
 
 | row | bench | limit | worst | corner | source |
 |---|---|---|---|---|---|
-| DC input at 0.25 FS, mean output, typical | dc | 0.24 to 0.26 FS | 0.252 FS | tt | extracted cdac1, comparator, OTA1 |
-| the same at every corner | dc | 0.23 to 0.27 FS | 0.248 FS | slow | extracted cdac1, comparator, OTA1 |
+| DC input at 0.25 FS, mean output, typical | dc | 0.24 to 0.26 FS | 0.250 FS | tt | extracted cdac1, comparator, OTA1 |
+| the same at every corner | dc | 0.23 to 0.27 FS | 0.252 FS | fast | extracted cdac1, comparator, OTA1 |
 | power at 1.8 V, 27 C | dc | at most 2.5 mW | 0.766 mW | tt | extracted cdac1, comparator, OTA1 |
-| v2 outside the decided code's bin (own row) | dc | at most 0.25 LSB | 0.0023 LSB | slow | extracted cdac1, comparator, OTA1 |
+| v2 outside the decided code's bin (own row) | dc | at most 0.25 LSB | 0.0016 LSB | tt | extracted cdac1, comparator, OTA1 |
 | start-up, cycles to settled common mode and codes 4 +/- 1 | startup | at most 32 | 16 | slow | extracted cdac1, comparator, OTA1 |
-| OTA1 DC gain with its integrator load | ota1_ac | at least 60 dB | 66.7 dB | fast | extracted OTA1 |
-| OTA1 gain drop over +/-0.25 V a side (own row) | ota1_ac | at most 4 dB | 1.47 dB | slow | extracted OTA1 |
-| OTA1 phase margin, lower of both phases | ota1_ac | at least 60 deg | 75.1 deg | fast | extracted OTA1 |
-| OTA1 common-mode loop phase margin | ota1_ac | at least 45 deg | 80.6 deg | slow | extracted OTA1 |
-| OTA1 alone, phase margin in both phases (signoff/ota1.toml) | ota1_loop | at least 60 deg | 74.8 deg | fast | extracted OTA1, ideal bias |
-| OTA2 lowest gain over +/-0.3 V a side (own row) | ota2_ac | at least 60 dB | 65.1 dB | fast | schematic |
-| the same at ff, 1.62 V, 85 C (own row) | ota2_ac | at least 60 dB | 61.2 dB | fast, 1.62 V | schematic |
-| OTA2 phase margin, lower of both phases | ota2_ac | at least 60 deg | 83.9 deg | fast | schematic |
+| OTA1 DC gain with its integrator load | ota1_ac | at least 60 dB | 64.1 dB | fast | extracted OTA1 |
+| OTA1 gain drop over +/-0.25 V a side (own row) | ota1_ac | at most 4 dB | 1.45 dB | slow | extracted OTA1 |
+| OTA1 phase margin, lower of both phases | ota1_ac | at least 60 deg | 74.6 deg | fast | extracted OTA1 |
+| OTA1 common-mode loop phase margin | ota1_ac | at least 45 deg | 80.0 deg | slow | extracted OTA1 |
+| OTA1 alone, phase margin in both phases (signoff/ota1.toml) | ota1_loop | at least 60 deg | 74.7 deg | fast | extracted OTA1, ideal bias |
+| OTA2 lowest gain over +/-0.3 V a side (own row) | ota2_ac | at least 60 dB | 63.4 dB | fast | schematic |
+| the same at ff, 1.62 V, 85 C (own row) | ota2_ac | at least 60 dB | 60.3 dB | fast, 1.62 V | schematic |
+| OTA2 phase margin, lower of both phases | ota2_ac | at least 60 deg | 83.7 deg | fast | schematic |
 | OTA2 common-mode loop phase margin | ota2_ac | at least 45 deg | 69.9 deg | slow | schematic |
-| int1 settling error 60 ns into the integrate phase | int1_settle | at most 0.05% | 0.0364% | slow, 85 C | extracted cdac1, OTA1 |
-| int2 settling error after a 1 V step, quantizer as load (own rows) | int2_settle | at most 0.1% | 0.0427% | slow, 85 C | extracted comparator |
+| int1 settling error 60 ns into the integrate phase | int1_settle | at most 0.05% | 0.0112% | slow, 85 C | extracted cdac1, OTA1 |
+| int2 settling error after a 1 V step, quantizer as load (own rows) | int2_settle | at most 0.1% | 0.0637% | slow, 85 C | extracted comparator |
 | largest unit deviation of the drawn array, routing included | array_ac | at most 0.25% | 0.0059% | fast | extracted cdac1 |
 | cdac1 unit spread, five samples (own row) | array_ac | at most 0.11% | 0.085% | fast | extracted cdac1 |
 | cdac2 unit spread, five samples (own row) | array2_ac | at most 0.22% | 0.179% | fast | schematic |
-| OTA1 input offset, five samples (own row) | ota_offset | within +/-8 mV | 2.56 mV | tt | extracted OTA1 |
-| OTA2 input offset, five samples (own row) | ota_offset | within +/-45 mV | 2.84 mV | slow | schematic |
+| OTA1 input offset, five samples (own row) | ota_offset | within +/-8 mV | 2.54 mV | tt | extracted OTA1 |
+| OTA2 input offset, five samples (own row) | ota_offset | within +/-45 mV | 2.85 mV | slow | schematic |
 | DWA path at 1 mV overdrive, d_cosim lag included | dwa_path | at most 5 ns | 3.94 ns | slow | extracted comparator, routed logic |
-| DWA path at 1 uV overdrive (own row) | dwa_path | at most 5 ns | 4.46 ns | slow | extracted comparator, routed logic |
-| non-overlap gap | dwa_path | at least 5 ns | 6.07 ns | fast | schematic clock generator |
-| integrate phase width (own row) | clkgen | at least 65 ns | 69.35 ns | slow | schematic |
+| DWA path at 1 uV overdrive (own row) | dwa_path | at most 5 ns | 4.45 ns | slow | extracted comparator, routed logic |
+| non-overlap gap | dwa_path | at least 5 ns | 6.72 ns | fast | schematic clock generator |
+| integrate phase width (own row) | clkgen | at least 65 ns | 68.97 ns | slow | schematic |
 | bottom-plate switch on-resistance, 0.3 to 1.5 V (own row) | switch_ron | at most 20 kohm | 16.8 kohm | slow | schematic |
 | comparator alone, 1 mV resolved (signoff/comparator.toml) | comparator | at most 1.2 ns | 1.056 ns | slow | extracted comparator, ideal phases |
-| quantizer threshold error, int2 driving (own row) | model (its quantizer deck) | at most 2 mV | 0.99 mV | tt | extracted comparator |
-| quantizer threshold error, five samples, mean plus 3 sigma (own row) | model (its quantizer deck) | at most 31.25 mV | 20.8 mV | fast | extracted comparator |
-| model SNDR at -3 dBFS, five samples | model | at least 72 dB | 76.19 dB | fast, sample 2 | model |
-| model SNDR at -3 dBFS, nominal (own row) | model | at least 72 dB | 77.01 dB | fast | model |
-| model SNDR, typical (stretch) | model | at least 76 dB | 77.58 dB | tt | model |
-| model SFDR, DWA on, 1% unit mismatch (stretch) | model | at least 85 dB | 95.00 dB | tt | model |
+| quantizer threshold error, int2 driving (own row) | model (its quantizer deck) | at most 2 mV | 1.03 mV | tt | extracted comparator |
+| quantizer threshold error, five samples, mean plus 3 sigma (own row) | model (its quantizer deck) | at most 31.25 mV | 21.2 mV | slow | extracted comparator |
+| model SNDR at -3 dBFS, five samples | model | at least 72 dB | 76.10 dB | fast, sample 3 | model |
+| model SNDR at -3 dBFS, nominal (own row) | model | at least 72 dB | 77.12 dB | fast | model |
+| model SNDR, typical (stretch) | model | at least 76 dB | 77.39 dB | tt | model |
+| model SFDR, DWA on, 1% unit mismatch (stretch) | model | at least 85 dB | 93.30 dB | tt | model |
 | model against transistors, accumulated codes | agree | at most 3 codes | 2 codes | tt | model, extracted cdac1, comparator, OTA1 |
-| decisions the model's thresholds do not repeat (own row) | agree | at most 2 | 1 | tt | model, extracted cdac1, comparator, OTA1 |
-| one-cycle integrator state error (own row) | agree | at most 0.1 LSB | 0.0213 LSB | fast | model, extracted cdac1, comparator, OTA1 |
+| decisions the model's thresholds do not repeat (own row) | agree | at most 2 | 2 | tt | model, extracted cdac1, comparator, OTA1 |
+| one-cycle integrator state error (own row) | agree | at most 0.1 LSB | 0.0189 LSB | fast | model, extracted cdac1, comparator, OTA1 |
 | DWA logic bench failures, reset unknowns | dwa_bench, dwa_reset | 0 | 0, 0 |  | RTL |
 | DWA logic routed: violations, setup and hold slack | dwa_flow | 0, at least 0 ns | 0, 1.09 ns, 0.52 ns |  | routed logic |
 | cdac1 DRC (Magic full rules and the KLayout deck), LVS and extraction | signoff/cdac1.toml | clean, match | clean, 84 devices match |  | drawn cdac1 |
 | comparator DRC, LVS and extraction; area | signoff/comparator.toml | clean, match | clean, 51 devices match; 308.5 fF of wiring; 4,052 um2 |  | drawn comparator |
-| OTA1 DRC, LVS and extraction; area | signoff/ota1.toml | clean, match | clean, 19 merged devices match; 935.9 fF of wiring; 7,467 um2 |  | drawn OTA1 |
+| OTA1 DRC, LVS and extraction; area | signoff/ota1.toml | clean, match | clean, 19 merged devices match; 934.7 fF of wiring; 7,466 um2 |  | drawn OTA1 |
 
 On the drawn comparator the comparator bench (extracted, CI run) gives set_drain and reset_drain
 12.36 fF each (0.003% apart) and set_bar and reset_bar 15.48 and 15.46 fF (0.12% apart) at tt,
 within the 0.5% of the plan, and a trip point 0.33 mV from zero at tt (0.19 mV slow, 0.41 mV
 fast), which the benches find before they apply each overdrive about it.
 
-The planted fault cascode_bias_slip (signoff/robsig.toml) drops OTA1's gain to 33.0 to 35.6 dB
+The planted fault cascode_bias_slip (signoff/robsig.toml) drops OTA1's gain to 32.8 to 35.4 dB
 and is caught by ota1_gain at every corner; layout_coupled_unit (signoff/cdac1.toml) moves one
 unit of the drawn array by 0.33 to 0.44% and is caught by array_match at every corner.
 fold_bias_slip moves OTA1's folding nodes up and narrows the range over which its gain holds,
-and the model's SNDR falls to 19.6 to 67.2 dB over the corners, against the 72 dB of the
+and the model's SNDR falls to 18.3 to 60.7 dB over the corners, against the 72 dB of the
 model_sndr_nominal row. Both OTA1 faults patch spice/ota1.spice and, through their build step,
 the drawn OTA1's extraction, which the runs simulate. dwa_rotate_slip turns the middle shifter
 stage the wrong way and dwa_bench counts 8,508 failures. All four faults were caught in the CI
 run named above.
 
 Each block's shortest bench was also run at five corner crossings outside CI (`make
-crossings`), on the schematics before the comparator and OTA1 were drawn; doc/crossings.md has
-those figures. They were not rerun on the drawn blocks.
+crossings`), at commit 5027136, with the comparator and OTA1 as schematics; doc/crossings.md has
+those figures. Every row held there but the quantizer threshold error at ff, 1.98 V, 85 C with
+high R and C (3.54 mV against 2 mV), which stands in signoff/pending.
 
 The dc and startup runs are the whole modulator on transistors with the three drawn blocks
-extracted and the d_cosim DWA logic. `make cpu` on an idle machine, at commit c9f61a2 after its
-CI run, gave 14.3 CPU minutes for the 138-cycle dc run at tt, over the 10-minute budget, 3.4
-for the 40-cycle startup run, and 1.74 for a model run with its block decks, within its
-2-minute budget. The same command gave 13.0, 4.5 (48 cycles) and 1.93 at ff0f5a2 and 15.8, 6.9
-and 2.65 at fe09a1c on the same dc and model decks: the machine's speed moves by that much. The
-clean-clone CI run of 29027e9, the last before this text, whose code is that of c9f61a2, took
-31.1 minutes and 211.6 CPU minutes (user and system time of `.ci/run` and all it started, GNU
-time), against budgets of 30 minutes and 180 CPU minutes, and ended with all four
-configurations SIGNOFF PASS; the runs of e5a1015 and c9f61a2, the same code, took 29.0 and 30.8
-minutes and 189.8 and 201.5 CPU minutes, and
-the project's CI machine took 35.9 minutes for 739a8ed, whose code is that of ff0f5a2 (31.3
-minutes here). Since the run of 8574a63 (35.1 minutes, 220.5 CPU minutes), the comparator and
-dwa_path benches step finely only near the clock edges, the quantizer rows read the quantizer
-deck that the model bench runs, the block decks run two at a time beside the agree run's
-transistors, CI starts the DWA flow, on four threads, beside the tests and the drawn blocks'
-configurations ahead of the robsig run, the startup run ends at 40 cycles, and the robsig run
-has one job slot more than the cores, so that its faults run their corners side by side. The
-whole-modulator runs, whose cycle counts and corners are the rows' own, took 8,720 of the
-12,090 CPU seconds of the run of c9f61a2 (the analysis times in their logs). They keep
-ngspice's trtol of 1: at 7 the dc run took a third less time, but the DWA logic once changed d
-with its latch closed (design notes, Drawn comparator and OTA1). These three budgets are the
-unmet items in signoff/pending; every signoff row is met.
+extracted and the d_cosim DWA logic. `make cpu` on an idle machine, at commit 8e28686 after its
+CI run, gave 14.9 CPU minutes for the 138-cycle dc run at tt, over the 10-minute budget, 5.5
+for the 40-cycle startup run, and 2.71 for a model run with its block decks, over its 2-minute
+budget. The machine's speed moves these figures by a fifth or more: the same command gave 14.3,
+3.4 and 1.74 at c9f61a2, and paired model runs right after it took 2.56 CPU minutes for
+e775977, the code before the bias change, and 2.44 for 8e28686. The clean-clone CI run of 8e28686 took 30.1 minutes
+and 204.0 CPU minutes (user and system time of `.ci/run` and all it started, GNU time), against
+budgets of 30 minutes and 180 CPU minutes. The whole-modulator runs, whose cycle counts and
+corners are the rows' own, took 9,206 of its 12,242 CPU seconds (the analysis times in their
+logs). They keep ngspice's trtol of 1: at 7 the dc run took a third less time, but the DWA
+logic once changed d with its latch closed. The cuts tried and kept are in the design notes
+(Drawn comparator and OTA1). These four budgets and the quantizer miss at one corner crossing
+are the unmet items in signoff/pending; every signoff row is met.
 
 ## Use
 

@@ -51,43 +51,43 @@ ph2 rises, so the code is at the DAC drivers within the 5 ns gap before the inte
 Each figure names the run that made it and whether it comes from the model, a schematic or an
 extracted layout. Three blocks are drawn and extracted by Magic (capacitance only): the cdac1
 array, the comparator and OTA1, the last two with parallel devices merged into their total width;
-the other blocks are schematics. "CI run" is the clean-clone CI run of commit ff0f5a2
+the other blocks are schematics. "CI run" is the clean-clone CI run of commit 8e28686
 (`.ci/run`, which ran `signoff run` on signoff/robsig.toml, signoff/cdac1.toml,
 signoff/comparator.toml and signoff/ota1.toml at every corner, with the routed DWA logic delays;
-all four ended SIGNOFF PASS); it gives the worst figure of each row. Figures marked "before the
-blocks were drawn" come from model bench runs on the schematic comparator and OTA1 and were not
-rerun. The model and agree benches run their block decks at the same corner and seed.
+all four ended SIGNOFF PASS); it gives the worst figure of each row. The model figures that no
+row judges come from the nominal model bench runs of that CI run. The model and agree benches
+run their block decks at the same corner and seed, and every bench feeds ibias exactly 10 uA.
 
 | figure | limit | result | run | source |
 |---|---|---|---|---|
-| SNDR at -3 dBFS, worst corner and mismatch sample | at least 72 dB | 76.19 dB (fast, sample 2) | CI run, model | model |
-| SNDR at -3 dBFS, nominal, worst corner | at least 72 dB (own row) | 77.01 dB (fast) | CI run, model | model |
-| SNDR at -3 dBFS, typical | at least 76 dB (stretch) | 77.58 dB (tt) | CI run, model | model |
-| SFDR, DWA on, 1 % unit mismatch injected | at least 85 dB (stretch) | 95.00 dB (tt) | CI run, model | model |
-| SFDR, DWA off, 1 % unit mismatch injected |  | 61.84 dB | model bench at tt, before the blocks were drawn | model |
-| SNDR, DWA off, 1 % unit mismatch injected |  | 57.05 dB | model bench at tt, before the blocks were drawn | model |
-| peak SNDR and its level |  | 79.19 dB at -1.25 dBFS | model bench at tt, before the blocks were drawn | model |
-| maximum stable amplitude |  | -0.5 dBFS (every corner) | model bench at each corner, before the blocks were drawn | model |
-| in-band input noise, .noise estimate |  | 41 uV rms (33 uV slow, 49 uV fast) | noise deck of the model bench, before the blocks were drawn | schematic OTA, extracted cdac1 |
+| SNDR at -3 dBFS, worst corner and mismatch sample | at least 72 dB | 76.10 dB (fast, sample 3) | CI run, model | model |
+| SNDR at -3 dBFS, nominal, worst corner | at least 72 dB (own row) | 77.12 dB (fast) | CI run, model | model |
+| SNDR at -3 dBFS, typical | at least 76 dB (stretch) | 77.39 dB (tt) | CI run, model | model |
+| SFDR, DWA on, 1 % unit mismatch injected | at least 85 dB (stretch) | 93.30 dB (tt) | CI run, model | model |
+| SFDR, DWA off, 1 % unit mismatch injected |  | 61.44 dB (tt) | CI run, model | model |
+| SNDR, DWA off, 1 % unit mismatch injected |  | 56.64 dB (tt) | CI run, model | model |
+| peak SNDR and its level |  | 79.20 dB at -1.5 dBFS (tt) | CI run, model | model |
+| maximum stable amplitude |  | -0.5 dBFS (every corner) | CI run, model | model |
+| in-band input noise, .noise estimate |  | 40 uV rms (33 uV slow, 47 uV fast) | CI run, noise deck of the model bench | extracted cdac1 and OTA1; other blocks schematic |
 | model against transistors, accumulated codes | at most 3 codes | 2 codes (tt) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
-| agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 1 (tt) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
-| agree run, one-cycle integrator state error | at most 0.1 LSB (own row) | 0.0213 LSB (fast) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
-| model run with its block decks, CPU time | 2 CPU minutes | 1.74 CPU minutes at tt (1.93 at ff0f5a2, 2.65 at fe09a1c) | `make cpu` at c9f61a2, idle machine | model and block runs, extracted cdac1, comparator and OTA1; other blocks schematic |
-| DC input at 0.25 FS, mean output | 0.24 to 0.26 FS (tt), 0.23 to 0.27 FS | 0.252 FS (tt), 0.248 FS (slow) | CI run, dc | extracted cdac1, comparator and OTA1; other blocks schematic |
+| agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 2 (tt) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
+| agree run, one-cycle integrator state error | at most 0.1 LSB (own row) | 0.0189 LSB (fast) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
+| model run with its block decks, CPU time | 2 CPU minutes | 2.71 CPU minutes at tt (1.74 at c9f61a2) | `make cpu` at 8e28686, idle machine | model and block runs, extracted cdac1, comparator and OTA1; other blocks schematic |
+| DC input at 0.25 FS, mean output | 0.24 to 0.26 FS (tt), 0.23 to 0.27 FS | 0.250 FS (tt), 0.252 FS (fast) | CI run, dc | extracted cdac1, comparator and OTA1; other blocks schematic |
 | power at 1.8 V, 27 C | at most 2.5 mW | 0.766 mW | CI run, dc | extracted cdac1, comparator and OTA1; other blocks schematic |
 | start-up to settled common mode and codes | at most 32 cycles | 16 cycles (slow) | CI run, startup | extracted cdac1, comparator and OTA1; other blocks schematic |
-| OTA1 DC gain with its load | at least 60 dB | 66.7 dB (fast) | CI run, ota1_ac | extracted OTA1 |
-| OTA1 phase margin, both phases | at least 60 deg | 75.1 deg (fast); 74.8 deg alone (signoff/ota1.toml) | CI run, ota1_ac and ota1_loop | extracted OTA1 |
-| int1 settling at 60 ns, slow, -40 and 85 C | at most 0.05 % | 0.0364 % (slow, 85 C) | CI run, int1_settle | extracted cdac1 and OTA1 |
+| OTA1 DC gain with its load | at least 60 dB | 64.1 dB (fast) | CI run, ota1_ac | extracted OTA1 |
+| OTA1 phase margin, both phases | at least 60 deg | 74.6 deg (fast); 74.7 deg alone (signoff/ota1.toml) | CI run, ota1_ac and ota1_loop | extracted OTA1 |
+| int1 settling at 60 ns, slow, -40 and 85 C | at most 0.05 % | 0.0112 % (slow, 85 C) | CI run, int1_settle | extracted cdac1 and OTA1 |
 | unit deviation of the drawn array | at most 0.25 % | 0.0059 % (fast) | CI run, array_ac | extracted cdac1 |
 | comparator, 1 mV resolved | at most 1.2 ns | 1.056 ns (slow); 1.58 ns at 1 uV | CI run, comparator (signoff/comparator.toml) | extracted comparator, ideal phases |
 | comparator integration nodes, extracted | within 0.5 % (plan) | drains 12.36 fF, 0.003 % apart; latch nodes 15.48 and 15.46 fF, 0.12 % apart (tt) | CI run, comparator | extracted comparator |
-| DWA path, 1 mV overdrive, routed logic delays | at most 5 ns | 3.94 ns (slow), 4.46 ns at 1 uV | CI run, dwa_path | extracted comparator, routed logic |
-| non-overlap gap | at least 5 ns | 6.07 ns (fast) | CI run, dwa_path | schematic clock generator |
+| DWA path, 1 mV overdrive, routed logic delays | at most 5 ns | 3.94 ns (slow), 4.45 ns at 1 uV | CI run, dwa_path | extracted comparator, routed logic |
+| non-overlap gap | at least 5 ns | 6.72 ns (fast) | CI run, dwa_path | schematic clock generator |
 | DWA logic, routed, violations and slack | 0, at least 0 ns | 0 violations, setup 1.09 ns, hold 0.52 ns | CI run, dwa_flow (ORFS, sky130_fd_sc_hd) | routed logic |
-| quantizer threshold error, typical | at most 2 mV | 0.99 mV (tt) | CI run, quantizer deck of the model bench | extracted comparator |
-| quantizer threshold error, five samples, mean plus 3 sigma | at most 31.25 mV | 20.8 mV (fast) | CI run, quantizer deck of the model bench | extracted comparator |
-| block areas |  | cdac1 5,559 um2; comparator 4,052 um2; OTA1 7,467 um2 | CI run, lvs | drawn blocks |
+| quantizer threshold error, typical | at most 2 mV | 1.03 mV (tt) | CI run, quantizer deck of the model bench | extracted comparator |
+| quantizer threshold error, five samples, mean plus 3 sigma | at most 31.25 mV | 21.2 mV (slow) | CI run, quantizer deck of the model bench | extracted comparator |
+| block areas |  | cdac1 5,559 um2; comparator 4,052 um2; OTA1 7,466 um2 | CI run, lvs | drawn blocks |
 
 ![Model spectrum](model_spectrum.png)
 
@@ -116,7 +116,7 @@ images about the axis, and the evaluate NOR beside the right tail.
 
 ![OTA1 layout](ota1_layout.png)
 
-OTA1 (7,467 um2, ota1.area_um2): from the top, in the order of layout/ota1.tcl, the PMOS loads
+OTA1 (7,466 um2, ota1.area_um2): from the top, in the order of layout/ota1.tcl, the PMOS loads
 and cascodes, the NMOS cascodes and folding sinks, the input pair in two rows mirrored about the
 tail rail, the tail source, the bias PMOS, the bias NMOS and the bias resistors, each group in
 its own tap ring. The pictures are drawn by layout/plot.py
@@ -136,8 +136,12 @@ first integrator's in band. The model adds the per-sample variance as a seeded G
 - The published design this follows is third order. Second order was chosen for stability
   margin, because the 9-level quantizer and the 0.5 scaling of the second integrator keep the
   loop stable to about -0.5 dBFS with ample SQNR at OSR 32.
-- Gain boosting was dropped. A folded cascode with long devices gives 66 to 71 dB over the
+- Gain boosting was dropped. A folded cascode with long devices gives 64 to 70 dB over the
   corners, which the model shows is enough.
+- OTA1 takes 12.5 uA from the bias block for the 10 uA at the pin, so its tail runs at 75 uA.
+  The first integrator's largest step is slew-bound, and with a 60 uA tail it settled only to
+  0.096 % in 60 ns at slow and 85 C. Its 40 um cascode bias resistors balance the sinks'
+  headroom at the fast corner against the output swing at ss, 1.62 V, 85 C.
 - A rail-to-rail input was dropped. The input is sampled on bottom plates through
   complementary low-threshold switches, which conduct from 0.3 to 1.5 V at every corner.
 - The split supply became a single 1.8 V supply (1.62 to 1.98 V). The OTAs, switches and
@@ -146,17 +150,21 @@ first integrator's in band. The model adds the per-sample variance as a seeded G
 ## Corner crossings
 
 Each block's shortest bench was also run at ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -40 C and
-with the passives opposite to the transistors (`make crossings`), on the schematics before the
-comparator and OTA1 were drawn. Every figure is in doc/crossings.md. All rows held there except
-the quantizer threshold error of that circuit; the crossings were not rerun on the drawn blocks.
+with the passives opposite to the transistors (`make crossings` at commit 5027136), with the
+comparator and OTA1 as schematics. Every figure is in doc/crossings.md. All rows held there
+except the quantizer threshold error at ff, 1.98 V, 85 C with high R and C, 3.54 mV against
+2 mV, which is listed below. The thinnest margin is OTA2's lowest gain at ff, 1.62 V, 85 C,
+60.28 dB against 60 dB, the case that the own row ota2_gain_low_hot holds in CI.
 
 ## Listed misses
 
-Every signoff row is met. Three budgets of the project's own are not, and stand in
-signoff/pending:
+Every signoff row is met. Four budgets of the project's own are not, and one row misses at a
+corner crossing outside CI. All stand in signoff/pending:
 
 | item | figure | reason |
 |---|---|---|
-| dc run CPU time | 14.3 CPU minutes at tt against 10 (`make cpu` at c9f61a2, idle machine; 13.0 at ff0f5a2, 15.8 at fe09a1c) | larger time steps saved at most 3%; trtol 7 saved a third but let the DWA logic change d with its latch closed; Newton limits changed nothing; Gear integration took 40% more time points; device bypass took 4 to 14% off but would let the whole runs' comparators decide unlike the quantizer deck's; a longer d_cosim delay lost DWA outputs |
-| CI wall time | 31.1 minutes in the clean-clone CI run of 29027e9, 29.0 in that of e5a1015 and 30.8 in that of c9f61a2 (the same code) against 30; 35.9 on the project's CI machine for 739a8ed, whose code is that of ff0f5a2 and took 31.3 here | the comparator and dwa_path benches step finely only near the clock edges, the quantizer deck runs once a corner and sample, block decks run two at a time, the DWA flow runs on four threads beside the tests with the drawn blocks' configurations ahead of the robsig run, the startup run ends at 40 cycles, and the faults run their corners side by side; the whole-modulator runs, whose cycle counts and corners are the rows' own, took 8,720 of the 12,090 CPU seconds of the run of c9f61a2, and twelve job slots on eight cores made every run slower (design notes) |
-| CI CPU time | 211.6 CPU minutes against 180 (run of 29027e9; 189.8 for e5a1015, 201.5 for c9f61a2) | as above (208.7 at ff0f5a2) |
+| dc run CPU time | 14.9 CPU minutes at tt against 10 (`make cpu` at 8e28686, idle machine; 14.3 at c9f61a2) | larger time steps saved at most 3%; trtol 7 saved a third but let the DWA logic change d with its latch closed; Newton limits changed nothing; Gear integration took 40% more time points; device bypass took 4 to 14% off but would let the whole runs' comparators decide unlike the quantizer deck's; a longer d_cosim delay lost DWA outputs |
+| model run CPU time | 2.71 CPU minutes at tt against 2 (`make cpu` at 8e28686, idle machine; 1.74 at c9f61a2) | paired runs on the same machine gave 2.56 CPU minutes for the code before the bias change and 2.44 for 8e28686, so the machine's speed moved the figure; no cut was tried |
+| CI wall time | 30.1 minutes in the clean-clone CI run of 8e28686 against 30 (29.0 to 31.1 for the code of c9f61a2) | the comparator and dwa_path benches step finely only near the clock edges, the quantizer deck runs once a corner and sample, block decks run two at a time, the DWA flow runs on four threads beside the tests with the drawn blocks' configurations ahead of the robsig run, the startup run ends at 40 cycles, and the faults run their corners side by side; the whole-modulator runs, whose cycle counts and corners are the rows' own, took 9,206 of the 12,242 CPU seconds of the run of 8e28686 (design notes) |
+| CI CPU time | 204.0 CPU minutes against 180 (run of 8e28686) | as above |
+| quantizer threshold error at ff, 1.98 V, 85 C, high R and C | 3.54 mV against 2 mV (`make crossings` at 5027136, schematic comparator, brackets of 1.97 mV) | not mended; the row holds at the other four crossings and in CI |

@@ -421,8 +421,18 @@ through each cell's extracted key.
   signoff/robsig.toml --only faults`), so the fault was caught at tt and slow only. At 120 um
   the model bench on a patched copy gives 60.69 dB at fast and 22.20 dB at tt.
 - At exactly 10 uA OTA2's lowest gain at ff, 1.62 V, 85 C is 60.28 dB against the 61.2 dB of
-  the CI run of ff0f5a2, which fed it about 10.9 uA. The former bias block gives 60.31 dB in the same
-  deck, so the pin current moved it, not the finger split.
+  the CI run of ff0f5a2, which fed it about 10.9 uA. The former bias block gives 60.31 dB in
+  the same deck, so the pin current moved it, not the finger split.
+- The clean-clone CI run of 8e28686 took 30.1 minutes and 204.0 CPU minutes and ended with all
+  four configurations SIGNOFF PASS. int2_settle at slow, 85 C rose from 0.0427 to 0.0637 %, as
+  OTA2 too now gets exactly 10 uA. In its agree runs, from cycle 18 on, v1 lay within -0.29 to
+  0.31 V and v2 within -0.38 to 0.42 V differential at each decision, with the common modes
+  within 12 mV of VCM at every corner. The two decisions at tt that the model's thresholds do
+  not repeat (agree_decisions 2, its limit) had v2 0.21 and 0.25 mV above threshold 5.
+- `make cpu` on the idle machine after that run gave 14.9 CPU minutes for the dc run, 5.5 for
+  startup and 2.71 for a model run, against 14.3, 3.4 and 1.74 at c9f61a2. Paired model runs
+  right after took 2.56 CPU minutes for e775977 and 2.44 for 8e28686, so the machine had slowed;
+  the model budget now stands pending too.
 
 ## Model
 - The model (model/robsig_model.sv around rtl/dwa.sv) takes its terms from the block decks of
