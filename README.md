@@ -120,11 +120,11 @@ The dc and startup runs are the whole modulator on transistors with the three dr
 extracted and the d_cosim DWA logic. `make cpu` on an idle machine, at commit 8e28686 after its
 CI run, gave 14.9 CPU minutes for the 138-cycle dc run at tt, over the 10-minute budget, 5.5
 for the 40-cycle startup run, and 2.71 for a model run with its block decks, over its 2-minute
-budget. The machine's speed moves these figures by a fifth or more: the same command gave 14.3,
-3.4 and 1.74 at c9f61a2, and paired model runs right after it took 2.56 CPU minutes for
-e775977, the code before the bias change, and 2.44 for 8e28686. The clean-clone CI run of 8e28686 took 30.1 minutes
-and 204.0 CPU minutes (user and system time of `.ci/run` and all it started, GNU time), against
-budgets of 30 minutes and 180 CPU minutes. The whole-modulator runs, whose cycle counts and
+budget. The machine's speed moves these figures by half or more: the same command gave 14.3,
+3.4 and 1.74 at c9f61a2, whose code is that of e775977, the last before the bias change, and
+paired model runs right after this one took 2.56 CPU minutes for e775977 and 2.44 for 8e28686.
+The clean-clone CI run of 8e28686 took 30.1 minutes and 204.0 CPU minutes (user and system time
+of `.ci/run` and all it started, GNU time), against budgets of 30 minutes and 180 CPU minutes. The whole-modulator runs, whose cycle counts and
 corners are the rows' own, took 9,206 of its 12,242 CPU seconds (the analysis times in their
 logs). They keep ngspice's trtol of 1: at 7 the dc run took a third less time, but the DWA
 logic once changed d with its latch closed. The cuts tried and kept are in the design notes
