@@ -39,7 +39,7 @@ see below), which ran `signoff run` on signoff/robsig.toml (kind models), signof
 signoff/comparator.toml and signoff/ota1.toml (kind analog) side by side at the three corners
 (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C),
 with the routed DWA logic delays. All four ended SIGNOFF PASS. The worst corner is given. Every
-bench feeds the ibias pin exactly 10 uA, of which the bias block mirrors 12.5 uA to OTA1.
+bench feeds the ibias pin exactly 10 uA, from which the bias block mirrors 12.5 uA to OTA1.
 
 Three blocks are drawn, and every bench that holds one simulates its Magic extraction
 (capacitance only): the cdac1 array (layout/cdac1.py), the comparator and OTA1 (Magic scripts,

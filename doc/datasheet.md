@@ -140,7 +140,7 @@ first integrator's in band. The model adds the per-sample variance as a seeded G
   corners, which the model shows is enough.
 - OTA1 takes 12.5 uA from the bias block for the 10 uA at the pin, so its tail runs at 75 uA.
   The first integrator's largest step is slew-bound, and with a 60 uA tail it settled only to
-  0.096 % in 60 ns at slow and 85 C. Its 40 um cascode bias resistors balance the sinks'
+  0.096 % in 60 ns at slow and 85 C (int1_settle at commit bee02db, extracted cdac1 and OTA1). Its 40 um cascode bias resistors balance the sinks'
   headroom at the fast corner against the output swing at ss, 1.62 V, 85 C.
 - A rail-to-rail input was dropped. The input is sampled on bottom plates through
   complementary low-threshold switches, which conduct from 0.3 to 1.5 V at every corner.
