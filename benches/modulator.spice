@@ -27,6 +27,7 @@ Ibias vdd ibias 10u
 * CLOCK AND CONTROL
 Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n {period/2-0.2n} {period})
 Rclk clk_src clk 50
+.include $ROOT/benches/marks.spice
 Vrst rst_src 0 pwl(0 0 {2*period} 0 {2*period+0.2n} {vdd})
 Rrst rst_src rst_n 50
 Ven en_src 0 {vdd}

@@ -69,6 +69,16 @@ Xdrive7 0 ph2d pos_en7 pos_enb7 neg_en7 neg_enb7 vdd 0 dac_driver
 Vmark mark 0 pwl(0 0 1 0)
 Rmark mark 0 1meg
 
+* SEARCH RESOLUTION
+* A comparator's search ends once its bracket is this narrow. 2 mV brackets give the model its
+* thresholds within 1 mV, far finer than the spectrum needs. The agree bench sets 0.25 mV, as
+* it applies the thresholds to single decisions of the loop, and a threshold 1 mV off flips
+* every decision whose v2 lands within 1 mV of it. The source only carries the value to the
+* control block.
+.param resolution=2m
+Vresolution resolution 0 {resolution}
+Rresolution resolution 0 1meg
+
 * SECOND INTEGRATOR AND QUANTIZER
 Xint2 v1p v1n vcm vrefp vrefn vcmi v2p v2n ib2 ic2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
 + pos_en0 pos_en1 pos_en2 pos_en3 pos_en4 pos_en5 pos_en6 pos_en7
@@ -126,7 +136,7 @@ let cycles = 12 + 8 * most_steps
 let first = cycles
 let nominal = (2 * vector(8) - 7) * 0.0625
 let window = 0.125
-let resolution = 0.002
+let resolution = @vresolution[dc]
 let lo = nominal - window
 let hi = nominal + window
 let order = vector(8)
@@ -152,6 +162,9 @@ let sum_xy = 0
 let bubbles = 0
 let common = vector(cycles)
 let planned = vector(cycles + 2) * 0 - 1
+let aim = vector(cycles + 2) * 0
+let aim_offset = vector(cycles + 2) * 0
+let landing_offset = vector(8) * 0
 
 * SEARCH
 * Each cycle stops in its integrate phase. Every comparator whose bracket holds the v2 just
@@ -165,9 +178,13 @@ let planned = vector(cycles + 2) * 0 - 1
 * and near is 1.5 times their rms distance from it, within 0.9 and 7 mV: without mismatch a
 * threshold on that line takes two steps and one 2 mV off it three, while the comparator
 * offsets of a mismatch sample, up to about 15 mV, keep near at 7 mV.
-* A comparator is left alone once its bracket is 2 mV wide or after 12 steps. The gain of
-* int2 and its drift per cycle at code 4, which mismatch makes up to about 12 mV, are fitted
-* by least squares to every step seen.
+* A comparator is left alone once its bracket is as narrow as the resolution or after 12
+* steps. The gain of int2 and its drift per cycle at code 4, which mismatch makes up to about
+* 12 mV, are fitted by least squares to every step seen. v2 still lands off its aim by an
+* amount that repeats for a comparator, which is reached from the same place each time: about
+* 0.07 mV at tt while two comparators take turns, and 0.5 mV once one is searched alone, where
+* the fitted drift counts twice, so a 0.5 mV bracket was never entered. Each landing within
+* 5 mV of its aim sets that comparator's landing offset, and its next aim takes it off.
 let cycle = 0
 let searching = 1
 while searching > 0
@@ -252,6 +269,15 @@ while searching > 0
     end
   end
 
+  * landing
+  let landed = planned[cycle]
+  if landed ge 0
+    let missed = v2 - aim[cycle]
+    if abs(missed) < 0.005
+      let landing_offset[landed] = aim_offset[cycle] + missed
+    end
+  end
+
   * first comparator in order that needs a step, other than the one landing next cycle
   let needs = ((hi - lo) gt resolution) * (tries lt most_steps)
   let pending = planned[cycle + 1]
@@ -320,7 +346,9 @@ while searching > 0
       let predicted = predicted + gain * drive[cycle - 1]
     end
     let planned[next] = which
-    let command = max(-0.6, min(0.6, (target - predicted - drift) / gain))
+    let aim[next] = target
+    let aim_offset[next] = landing_offset[which]
+    let command = max(-0.6, min(0.6, (target - landing_offset[which] - predicted - drift) / gain))
   end
   let drive[cycle] = command
   let level_p = half + command / 2

@@ -195,3 +195,28 @@ def test_missing_code_model_library_fails(tmp_path):
     netlist.write_text("* no cells\n")
     with pytest.raises(blocks.BenchError, match="Cannot open shared library|failed to load"):
         blocks.run_deck("missing", "tests/cases/missing_cosim.sp", None, tmp_path, header, netlist)
+
+
+def test_deck_param_is_set():
+    deck = "title\n.param resolution=2m\nVresolution resolution 0 {resolution}\n"
+    assert ".param resolution=0.5m\n" in blocks.with_params(deck, {"resolution": "0.5m"}, "deck")
+
+
+def test_missing_deck_param_fails():
+    with pytest.raises(blocks.BenchError, match="0 lines"):
+        blocks.with_params("title\n.param cycles=12\n", {"resolution": "0.5m"}, "deck")
+
+
+def test_twice_given_deck_param_fails():
+    with pytest.raises(blocks.BenchError, match="2 lines"):
+        blocks.with_params(".param resolution=2m\n.param resolution=1m\n", {"resolution": "0.5m"}, "deck")
+
+
+def test_agree_quantizer_param_stands_in_the_deck():
+    deck = blocks.flattened(blocks.ROOT / blocks.BLOCKS["quantizer"][0])
+    assert ".param resolution=0.25m" in blocks.with_params(deck, agree.QUANTIZER_PARAMS, "quantizer")
+
+
+def test_params_of_an_unknown_block_fail(tmp_path):
+    with pytest.raises(blocks.BenchError, match="no block deck"):
+        blocks.run_blocks(tmp_path, "header", "netlist", {"quantiser": {"resolution": "0.5m"}})

@@ -84,6 +84,19 @@ Failures met on the way, with their cause and fix. Figures are from schematic ru
   reltol=1e-4, and with breakpoints around the one failing reset, so these flips are
   numerical. The quantizer bench runs with a 0.5 ns ceiling. The dc runs keep 5 ns, and the
   in-loop threshold figure would show a flipped decision as v2 far outside its bin.
+- The CI run of 4da2eb0 on the project's CI machine failed agree_decisions at tt with 3
+  decisions against 2. Read on this machine, the agree run at tt with glibc's FMA and AVX2
+  mathematics switched off (a stand-in for arithmetic that differs in the last bits) gave 2,
+  and neither was near a threshold: in cycle 69 comparator 3 decided correctly with v2 30 mV
+  under its threshold, then flipped 84.2 ns into the cycle, 5 ns into its hold, with ph2 still
+  low and its gates steady at -20 mV. ngspice had just taken a 1.9 ns step and then a 0.46 ns
+  one, and no node drove the latch, so the flip is numerical, as at the reset before. The
+  in-loop row cannot see such a flip, since it lands on the comparator whose threshold v2 is
+  nearest, here 0.24 LSB outside the bin. The whole runs (dc, agree, startup) now carry a
+  breakpoint every 0.5 ns from 79 to 90.5 ns into each cycle (benches/marks.spice). In the
+  first 72 cycles of the same stand-in run the marks left all eight latches unflipped through
+  every hold, where one flipped without them, for 17% more accepted time points, 10% fewer
+  rejected ones and 4.6% more analysis time (497 against 520 s, run by hand side by side).
 - The released plates take part of the input switches' channel charge, which grows with the
   plate voltage, so the thresholds shrink by a few percent: +/-421 mV for +/-437.5 mV with an
   0.84 um pfet, 100 fF sampling and 50 fF hold capacitors, 5.9 mV worst error at tt with the
@@ -483,6 +496,18 @@ through each cell's extracted key.
   27 cycles at tt and 31 at fast without mismatch (thresholds within 1 mV of the 40-cycle
   search at tt) and 43 to 53 with mismatch at fast. One mismatch sample at fast ends with a 3.7 mV bracket after the 12 steps that
   a comparator is given.
+- In the agree run at tt of the CI run of 8e28686 two decisions lay 0.21 and 0.25 mV above the
+  model's threshold 5 and were decided under it. The search stops at 2 mV brackets and takes
+  the middle, so a threshold can be 1 mV off, and at -6 dBFS about 0.25 decisions a millivolt
+  land near each inner threshold. The agree bench now asks its quantizer deck for 0.25 mV
+  brackets through the deck's resolution parameter; the model bench keeps 2 mV. At 0.5 mV the
+  search stalled at about 1 mV: with one comparator left it steps alone, and v2 landed 0.5 mV
+  under its aim each time, since the fitted drift counts twice in two cycles. Each landing
+  within 5 mV of its aim now sets that comparator's landing offset for its next aim, which
+  brings later landings within about 0.1 mV. At tt the search takes 46 cycles for 0.25 mV and
+  25 for 2 mV (28 before). Applied to the records of the CI run of 8e28686 (dc and agree, 128
+  decisions each), 0.25 mV thresholds at tt leave no decision disagreeing; 0.5 mV ones leave
+  one dc decision at tt (0.006 mV on the wrong side) and one at slow (0.06 mV), none at fast.
 - The model's loop coefficients were the drawn a1 = 0.25, b2 = 2 and c2 = 1. At slow the
   settling runs give int2 a 1.0345 V step where the drawn ratio gives 1 V, and int1 0.516 V
   for 0.5 V, about 3.5% more: the cap corners move the small units and the large feedback
