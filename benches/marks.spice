@@ -3,7 +3,7 @@
 * phr reset and its settling at every corner (ph2 rises 5 to 9 ns after the ph1 fall and phr
 * 1.5 ns after it). Under the 5 ns step ceiling alone ngspice once took a 1.9 ns step through
 * a hold and flipped a regenerated latch with nothing driving it. Each source carries no
-* signal; only its four corners a period count.
+* signal; only its four corners a period count. The decks that include it set num_threads=1.
 Vmark0 mark0 0 pulse(0 0 79n 0.5n 0.5n 0.5n {period})
 Rmark0 mark0 0 1meg
 Vmark1 mark1 0 pulse(0 0 81n 0.5n 0.5n 0.5n {period})

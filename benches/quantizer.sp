@@ -69,16 +69,6 @@ Xdrive7 0 ph2d pos_en7 pos_enb7 neg_en7 neg_enb7 vdd 0 dac_driver
 Vmark mark 0 pwl(0 0 1 0)
 Rmark mark 0 1meg
 
-* SEARCH RESOLUTION
-* A comparator's search ends once its bracket is this narrow. 2 mV brackets give the model its
-* thresholds within 1 mV, far finer than the spectrum needs. The agree bench sets 0.25 mV, as
-* it applies the thresholds to single decisions of the loop, and a threshold 1 mV off flips
-* every decision whose v2 lands within 1 mV of it. The source only carries the value to the
-* control block.
-.param resolution=2m
-Vresolution resolution 0 {resolution}
-Rresolution resolution 0 1meg
-
 * SECOND INTEGRATOR AND QUANTIZER
 Xint2 v1p v1n vcm vrefp vrefn vcmi v2p v2n ib2 ic2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
 + pos_en0 pos_en1 pos_en2 pos_en3 pos_en4 pos_en5 pos_en6 pos_en7
@@ -136,7 +126,11 @@ let cycles = 12 + 8 * most_steps
 let first = cycles
 let nominal = (2 * vector(8) - 7) * 0.0625
 let window = 0.125
-let resolution = @vresolution[dc]
+* A comparator's search ends once its bracket is this narrow. 2 mV brackets give the model its
+* thresholds within 1 mV, far finer than the spectrum needs. The agree bench sets 0.25 mV in
+* this line, as it applies the thresholds to single decisions of the loop, and a threshold
+* 1 mV off flips every decision whose v2 lands within 1 mV of it.
+let resolution = 0.002
 let lo = nominal - window
 let hi = nominal + window
 let order = vector(8)
@@ -184,7 +178,8 @@ let landing_offset = vector(8) * 0
 * amount that repeats for a comparator, which is reached from the same place each time: about
 * 0.07 mV at tt while two comparators take turns, and 0.5 mV once one is searched alone, where
 * the fitted drift counts twice, so a 0.5 mV bracket was never entered. Each landing within
-* 5 mV of its aim sets that comparator's landing offset, and its next aim takes it off.
+* 5 mV of its aim sets that comparator's landing offset, and its aims take it off once its
+* bracket is 2 mV or narrower, so that the model bench's 2 mV search runs as it did before.
 let cycle = 0
 let searching = 1
 while searching > 0
@@ -347,8 +342,8 @@ while searching > 0
     end
     let planned[next] = which
     let aim[next] = target
-    let aim_offset[next] = landing_offset[which]
-    let command = max(-0.6, min(0.6, (target - landing_offset[which] - predicted - drift) / gain))
+    let aim_offset[next] = ((hi[which] - lo[which]) le 0.002) * landing_offset[which]
+    let command = max(-0.6, min(0.6, (target - aim_offset[next] - predicted - drift) / gain))
   end
   let drive[cycle] = command
   let level_p = half + command / 2

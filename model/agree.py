@@ -21,7 +21,7 @@ BEFORE_RELEASE = 0.2e-9
 # The thresholds are applied to single decisions, so their search goes on to 0.25 mV brackets
 # in place of the model bench's 2 mV: a threshold known to +/-1 mV flips every decision whose
 # v2 lands within that of it.
-QUANTIZER_PARAMS = {"resolution": "0.25m"}
+QUANTIZER_SETTINGS = {"resolution": "0.00025"}
 
 
 # TRANSISTOR RECORD
@@ -115,7 +115,7 @@ def main():
         # The transistor run needs nothing from the block decks, so it runs beside them.
         with ThreadPoolExecutor(max_workers=1) as pool:
             transistor_run = pool.submit(run_deck, "transistors", DECK, None, folder, header, netlist)
-            figures = run_blocks(folder, header, netlist, {"quantizer": QUANTIZER_PARAMS})
+            figures = run_blocks(folder, header, netlist, {"quantizer": QUANTIZER_SETTINGS})
             transistor_run.result()
         (folder / "params.txt").write_text(parameters(figures))
         thresholds = [figures["quantizer"][f"threshold_{m}_mv"] / 1000 for m in range(UNITS)]

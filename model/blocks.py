@@ -60,20 +60,21 @@ def flattened(path):
     return "\n".join(lines)
 
 
-def with_params(text, params, deck):
-    """The deck with each named .param line set to the given value; each line must stand once."""
-    for name, value in (params or {}).items():
-        text, count = re.subn(rf"^\.param {re.escape(name)}=\S+$", f".param {name}={value}", text,
+def with_settings(text, settings, deck):
+    """The deck with each named control line 'let NAME = VALUE' set to the given value; each
+    line must stand once, so that a renamed setting fails instead of being ignored."""
+    for name, value in (settings or {}).items():
+        text, count = re.subn(rf"^let {re.escape(name)} = \S+$", f"let {name} = {value}", text,
                               flags=re.MULTILINE)
         if count != 1:
-            raise BenchError(f"{deck} has {count} lines '.param {name}=...', 1 expected")
+            raise BenchError(f"{deck} has {count} lines 'let {name} = ...', 1 expected")
     return text
 
 
-def run_deck(name, deck, post, folder, header, netlist, params=None):
+def run_deck(name, deck, post, folder, header, netlist, settings=None):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
-    title, body = with_params(flattened(ROOT / deck), params, deck).split("\n", 1)
+    title, body = with_settings(flattened(ROOT / deck), settings, deck).split("\n", 1)
     (work / "run.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
 
     with open(work / "run.log", "w") as log:
@@ -97,15 +98,15 @@ def run_deck(name, deck, post, folder, header, netlist, params=None):
     return figures
 
 
-def run_blocks(folder, header, netlist, params=None):
+def run_blocks(folder, header, netlist, settings=None):
     """Every block deck, two at a time: the quantizer deck takes about as long as the rest.
-    params maps a block to the .param values that its deck takes in place of its own."""
-    params = params or {}
-    unknown = set(params) - set(BLOCKS)
+    settings maps a block to the control-block values that its deck takes in place of its own."""
+    settings = settings or {}
+    unknown = set(settings) - set(BLOCKS)
     if unknown:
         raise BenchError(f"no block deck named {', '.join(sorted(unknown))}")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(run_deck, name, deck, post, folder, header, netlist, params.get(name))
+        runs = {name: pool.submit(run_deck, name, deck, post, folder, header, netlist, settings.get(name))
                 for name, (deck, post) in BLOCKS.items()}
         return {name: run.result() for name, run in runs.items()}
 

@@ -197,26 +197,26 @@ def test_missing_code_model_library_fails(tmp_path):
         blocks.run_deck("missing", "tests/cases/missing_cosim.sp", None, tmp_path, header, netlist)
 
 
-def test_deck_param_is_set():
-    deck = "title\n.param resolution=2m\nVresolution resolution 0 {resolution}\n"
-    assert ".param resolution=0.5m\n" in blocks.with_params(deck, {"resolution": "0.5m"}, "deck")
+def test_deck_setting_is_set():
+    deck = "title\nlet resolution = 0.002\nlet needs = resolution\n"
+    assert "let resolution = 0.00025\n" in blocks.with_settings(deck, {"resolution": "0.00025"}, "deck")
 
 
-def test_missing_deck_param_fails():
+def test_missing_deck_setting_fails():
     with pytest.raises(blocks.BenchError, match="0 lines"):
-        blocks.with_params("title\n.param cycles=12\n", {"resolution": "0.5m"}, "deck")
+        blocks.with_settings("title\nlet cycles = 12\n", {"resolution": "0.00025"}, "deck")
 
 
-def test_twice_given_deck_param_fails():
+def test_twice_given_deck_setting_fails():
     with pytest.raises(blocks.BenchError, match="2 lines"):
-        blocks.with_params(".param resolution=2m\n.param resolution=1m\n", {"resolution": "0.5m"}, "deck")
+        blocks.with_settings("let resolution = 0.002\nlet resolution = 0.001\n", {"resolution": "0.00025"}, "deck")
 
 
-def test_agree_quantizer_param_stands_in_the_deck():
+def test_agree_quantizer_setting_stands_in_the_deck():
     deck = blocks.flattened(blocks.ROOT / blocks.BLOCKS["quantizer"][0])
-    assert ".param resolution=0.25m" in blocks.with_params(deck, agree.QUANTIZER_PARAMS, "quantizer")
+    assert "let resolution = 0.00025" in blocks.with_settings(deck, agree.QUANTIZER_SETTINGS, "quantizer")
 
 
-def test_params_of_an_unknown_block_fail(tmp_path):
+def test_settings_of_an_unknown_block_fail(tmp_path):
     with pytest.raises(blocks.BenchError, match="no block deck"):
-        blocks.run_blocks(tmp_path, "header", "netlist", {"quantiser": {"resolution": "0.5m"}})
+        blocks.run_blocks(tmp_path, "header", "netlist", {"quantiser": {"resolution": "0.00025"}})

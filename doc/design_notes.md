@@ -96,7 +96,9 @@ Failures met on the way, with their cause and fix. Figures are from schematic ru
   breakpoint every 0.5 ns from 79 to 90.5 ns into each cycle (benches/marks.spice). In the
   first 72 cycles of the same stand-in run the marks left all eight latches unflipped through
   every hold, where one flipped without them, for 17% more accepted time points, 10% fewer
-  rejected ones and 4.6% more analysis time (497 against 520 s, run by hand side by side).
+  rejected ones and 4.6% more analysis time (497 against 520 s, run by hand side by side). On
+  the idle machine the 40-cycle startup run at tt took 257 s with the marks and 248 s without,
+  side by side.
 - The released plates take part of the input switches' channel charge, which grows with the
   plate voltage, so the thresholds shrink by a few percent: +/-421 mV for +/-437.5 mV with an
   0.84 um pfet, 100 fF sampling and 50 fF hold capacitors, 5.9 mV worst error at tt with the
@@ -499,15 +501,25 @@ through each cell's extracted key.
 - In the agree run at tt of the CI run of 8e28686 two decisions lay 0.21 and 0.25 mV above the
   model's threshold 5 and were decided under it. The search stops at 2 mV brackets and takes
   the middle, so a threshold can be 1 mV off, and at -6 dBFS about 0.25 decisions a millivolt
-  land near each inner threshold. The agree bench now asks its quantizer deck for 0.25 mV
-  brackets through the deck's resolution parameter; the model bench keeps 2 mV. At 0.5 mV the
-  search stalled at about 1 mV: with one comparator left it steps alone, and v2 landed 0.5 mV
-  under its aim each time, since the fitted drift counts twice in two cycles. Each landing
-  within 5 mV of its aim now sets that comparator's landing offset for its next aim, which
-  brings later landings within about 0.1 mV. At tt the search takes 46 cycles for 0.25 mV and
-  25 for 2 mV (28 before). Applied to the records of the CI run of 8e28686 (dc and agree, 128
+  land near each inner threshold. The agree bench now sets the quantizer deck's resolution
+  line to 0.25 mV; the model bench keeps 2 mV. At 0.5 mV the search stalled at about 1 mV:
+  with one comparator left it steps alone, and v2 landed 0.5 mV under its aim each time, since
+  the fitted drift counts twice in two cycles. Each landing within 5 mV of its aim now sets
+  that comparator's landing offset, which its aims take off once its bracket is 2 mV or
+  narrower, and later landings come within about 0.1 mV. The agree search at tt then takes
+  about 50 cycles. Applied to the records of the CI run of 8e28686 (dc and agree, 128
   decisions each), 0.25 mV thresholds at tt leave no decision disagreeing; 0.5 mV ones leave
   one dc decision at tt (0.006 mV on the wrong side) and one at slow (0.06 mV), none at fast.
+- The first cut carried the resolution to the control block through a voltage source, and
+  applied the landing offset to every aim. In the CI run of b445809 the mismatch samples'
+  searches then ended with brackets up to 27 mV wide and quantizer_spread rose from 21.2 to
+  29.1 mV at slow (against 31.25). Run by hand on the header and cells of slow sample 3, the
+  deck of 4da2eb0 gave 11.03 mV in 41 cycles, and the same deck with only the isolated source
+  added gave 31.95 mV with a 56.5 mV bracket: the mismatch search turns on the last bits of
+  the solution, so a figure of that row can move by that much on another machine. The
+  resolution is now a control line that the agree bench rewrites, so the model bench's
+  circuit is that of before, and its searches gave the 8e28686 figures again (11.03 mV at
+  slow sample 3 and 8.90 mV at tt sample 3, run by hand).
 - The model's loop coefficients were the drawn a1 = 0.25, b2 = 2 and c2 = 1. At slow the
   settling runs give int2 a 1.0345 V step where the drawn ratio gives 1 V, and int1 0.516 V
   for 0.5 V, about 3.5% more: the cap corners move the small units and the large feedback
