@@ -190,9 +190,9 @@ Each case below is kept with its fix and the run or test that covers it.
        capacitance kept, and given to signoff through each cell's extracted key
        (layout/extract.tcl, layout/merge_fingers.py). A merged device carries the fingers'
        total width and nf, never m=. .ci/run runs the configurations side by side.
-     - ``make cpu`` at 8e28686 and the clean-clone CI run of 8e28686 written in the README,
+     - ``make cpu`` at 8e28686 and the clean-clone CI run of 58bc2d8 written in the README,
        which measured the dc run at 14.9 CPU minutes, a model run at 2.71 CPU minutes (1.74
-       at c9f61a2, as the machine's speed moved) and CI at 30.1 minutes and 204.0 CPU
+       at c9f61a2, as the machine's speed moved) and CI at 32.7 minutes and 216.4 CPU
        minutes, all four budgets pending; signoff's match of the merged netlist against the
        schematic; the OTA1 offset samples on the merged netlist set beside the schematic's in
        the design notes.

@@ -33,8 +33,8 @@ in the latched d[7:0], which is the code that was fed back.
 
 ## Results
 
-Every row figure comes from the clean-clone CI run of commit 8e28686 (`.ci/run`, 30.1 minutes
-and 204.0 CPU minutes on 8 cores, both over their budgets of 30 minutes and 180 CPU minutes;
+Every row figure comes from the clean-clone CI run of commit 58bc2d8 (`.ci/run`, 32.7 minutes
+and 216.4 CPU minutes on 8 cores, both over their budgets of 30 minutes and 180 CPU minutes;
 see below), which ran `signoff run` on signoff/robsig.toml (kind models), signoff/cdac1.toml,
 signoff/comparator.toml and signoff/ota1.toml (kind analog) side by side at the three corners
 (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, high R and C; fast: ff, 1.98 V, 85 C, low R and C),
@@ -57,7 +57,7 @@ model's plots and the layouts.
 | DC input at 0.25 FS, mean output, typical | dc | 0.24 to 0.26 FS | 0.250 FS | tt | extracted cdac1, comparator, OTA1 |
 | the same at every corner | dc | 0.23 to 0.27 FS | 0.252 FS | fast | extracted cdac1, comparator, OTA1 |
 | power at 1.8 V, 27 C | dc | at most 2.5 mW | 0.766 mW | tt | extracted cdac1, comparator, OTA1 |
-| v2 outside the decided code's bin (own row) | dc | at most 0.25 LSB | 0.0016 LSB | tt | extracted cdac1, comparator, OTA1 |
+| v2 outside the decided code's bin (own row) | dc | at most 0.25 LSB | 0.0102 LSB | slow | extracted cdac1, comparator, OTA1 |
 | start-up, cycles to settled common mode and codes 4 +/- 1 | startup | at most 32 | 16 | slow | extracted cdac1, comparator, OTA1 |
 | OTA1 DC gain with its integrator load | ota1_ac | at least 60 dB | 64.1 dB | fast | extracted OTA1 |
 | OTA1 gain drop over +/-0.25 V a side (own row) | ota1_ac | at most 4 dB | 1.45 dB | slow | extracted OTA1 |
@@ -84,12 +84,12 @@ model's plots and the layouts.
 | quantizer threshold error, int2 driving (own row) | model (its quantizer deck) | at most 2 mV | 1.03 mV | tt | extracted comparator |
 | quantizer threshold error, five samples, mean plus 3 sigma (own row) | model (its quantizer deck) | at most 31.25 mV | 21.2 mV | slow | extracted comparator |
 | model SNDR at -3 dBFS, five samples | model | at least 72 dB | 76.10 dB | fast, sample 3 | model |
-| model SNDR at -3 dBFS, nominal (own row) | model | at least 72 dB | 77.12 dB | fast | model |
+| model SNDR at -3 dBFS, nominal (own row) | model | at least 72 dB | 76.92 dB | fast | model |
 | model SNDR, typical (stretch) | model | at least 76 dB | 77.39 dB | tt | model |
 | model SFDR, DWA on, 1% unit mismatch (stretch) | model | at least 85 dB | 93.30 dB | tt | model |
 | model against transistors, accumulated codes | agree | at most 3 codes | 2 codes | tt | model, extracted cdac1, comparator, OTA1 |
-| decisions the model's thresholds do not repeat (own row) | agree | at most 2 | 2 | tt | model, extracted cdac1, comparator, OTA1 |
-| one-cycle integrator state error (own row) | agree | at most 0.1 LSB | 0.0189 LSB | fast | model, extracted cdac1, comparator, OTA1 |
+| decisions the model's thresholds do not repeat (own row) | agree | at most 2 | 0 | every corner | model, extracted cdac1, comparator, OTA1 |
+| one-cycle integrator state error (own row) | agree | at most 0.1 LSB | 0.0148 LSB | fast | model, extracted cdac1, comparator, OTA1 |
 | DWA logic bench failures, reset unknowns | dwa_bench, dwa_reset | 0 | 0, 0 |  | RTL |
 | DWA logic routed: violations, setup and hold slack | dwa_flow | 0, at least 0 ns | 0, 1.09 ns, 0.52 ns |  | routed logic |
 | cdac1 DRC (Magic full rules and the KLayout deck), LVS and extraction | signoff/cdac1.toml | clean, match | clean, 84 devices match |  | drawn cdac1 |
@@ -105,7 +105,7 @@ The planted fault cascode_bias_slip (signoff/robsig.toml) drops OTA1's gain to 3
 and is caught by ota1_gain at every corner; layout_coupled_unit (signoff/cdac1.toml) moves one
 unit of the drawn array by 0.33 to 0.44% and is caught by array_match at every corner.
 fold_bias_slip moves OTA1's folding nodes up and narrows the range over which its gain holds,
-and the model's SNDR falls to 18.3 to 60.7 dB over the corners, against the 72 dB of the
+and the model's SNDR falls to 18.3 to 60.6 dB over the corners, against the 72 dB of the
 model_sndr_nominal row. Both OTA1 faults patch spice/ota1.spice and, through their build step,
 the drawn OTA1's extraction, which the runs simulate. dwa_rotate_slip turns the middle shifter
 stage the wrong way and dwa_bench counts 8,508 failures. All four faults were caught in the CI
@@ -116,17 +116,21 @@ crossings`), at commit 5027136, with the comparator and OTA1 as schematics; doc/
 those figures. Every row held there but the quantizer threshold error at ff, 1.98 V, 85 C with
 high R and C (3.54 mV against 2 mV), which stands in signoff/pending.
 
-The dc and startup runs are the whole modulator on transistors with the three drawn blocks
-extracted and the d_cosim DWA logic. `make cpu` on an idle machine, at commit 8e28686 after its
-CI run, gave 14.9 CPU minutes for the 138-cycle dc run at tt, over the 10-minute budget, 5.5
+The dc, agree and startup runs are the whole modulator on transistors with the three drawn
+blocks extracted and the d_cosim DWA logic, with a time step breakpoint every 0.5 ns through
+the comparators' decision, hold and reset (benches/marks.spice), since a longer step once
+flipped a held latch. `make cpu` on an idle machine, at commit 8e28686 after its CI run and
+before those marks, gave 14.9 CPU minutes for the 138-cycle dc run at tt, over the 10-minute budget, 5.5
 for the 40-cycle startup run, and 2.71 for a model run with its block decks, over its 2-minute
 budget. The machine's speed moves these figures by half or more: the same command gave 14.3,
 3.4 and 1.74 at c9f61a2, whose code is that of e775977, the last before the bias change, and
 paired model runs right after this one took 2.56 CPU minutes for e775977 and 2.44 for 8e28686.
-The clean-clone CI run of 8e28686 took 30.1 minutes and 204.0 CPU minutes (user and system time
-of `.ci/run` and all it started, GNU time), against budgets of 30 minutes and 180 CPU minutes. The whole-modulator runs, whose cycle counts and
-corners are the rows' own, took 9,206 of its 12,242 CPU seconds (the analysis times in their
-logs). They keep ngspice's trtol of 1: at 7 the dc run took a third less time, but the DWA
+`make cpu` was not run again after the marks; on the idle machine the startup run at tt took
+257 s with them against 248 s without, side by side. The clean-clone CI run of 58bc2d8 took
+32.7 minutes and 216.4 CPU minutes (user and system time of `.ci/run` and all it started, GNU
+time), against budgets of 30 minutes and 180 CPU minutes. The whole-modulator runs, whose
+cycle counts and corners are the rows' own, took 10,333 of its 12,985 CPU seconds (the
+analysis times in their logs). They keep ngspice's trtol of 1: at 7 the dc run took a third less time, but the DWA
 logic once changed d with its latch closed. The cuts tried and kept are in the design notes
 (Drawn comparator and OTA1). These four budgets and the quantizer miss at one corner crossing
 are the unmet items in signoff/pending; every signoff row is met.

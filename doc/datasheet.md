@@ -51,7 +51,7 @@ ph2 rises, so the code is at the DAC drivers within the 5 ns gap before the inte
 Each figure names the run that made it and whether it comes from the model, a schematic or an
 extracted layout. Three blocks are drawn and extracted by Magic (capacitance only): the cdac1
 array, the comparator and OTA1, the last two with parallel devices merged into their total width;
-the other blocks are schematics. "CI run" is the clean-clone CI run of commit 8e28686
+the other blocks are schematics. "CI run" is the clean-clone CI run of commit 58bc2d8
 (`.ci/run`, which ran `signoff run` on signoff/robsig.toml, signoff/cdac1.toml,
 signoff/comparator.toml and signoff/ota1.toml at every corner, with the routed DWA logic delays;
 all four ended SIGNOFF PASS); it gives the worst figure of each row. The model figures that no
@@ -61,7 +61,7 @@ run their block decks at the same corner and seed, and every bench feeds ibias e
 | figure | limit | result | run | source |
 |---|---|---|---|---|
 | SNDR at -3 dBFS, worst corner and mismatch sample | at least 72 dB | 76.10 dB (fast, sample 3) | CI run, model | model |
-| SNDR at -3 dBFS, nominal, worst corner | at least 72 dB (own row) | 77.12 dB (fast) | CI run, model | model |
+| SNDR at -3 dBFS, nominal, worst corner | at least 72 dB (own row) | 76.92 dB (fast) | CI run, model | model |
 | SNDR at -3 dBFS, typical | at least 76 dB (stretch) | 77.39 dB (tt) | CI run, model | model |
 | SFDR, DWA on, 1 % unit mismatch injected | at least 85 dB (stretch) | 93.30 dB (tt) | CI run, model | model |
 | SFDR, DWA off, 1 % unit mismatch injected |  | 61.44 dB (tt) | CI run, model | model |
@@ -70,8 +70,8 @@ run their block decks at the same corner and seed, and every bench feeds ibias e
 | maximum stable amplitude |  | -0.5 dBFS (every corner) | CI run, model | model |
 | in-band input noise, .noise estimate |  | 40 uV rms (33 uV slow, 47 uV fast) | CI run, noise deck of the model bench | extracted cdac1 and OTA1; other blocks schematic |
 | model against transistors, accumulated codes | at most 3 codes | 2 codes (tt) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
-| agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 2 (tt) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
-| agree run, one-cycle integrator state error | at most 0.1 LSB (own row) | 0.0189 LSB (fast) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
+| agree run, decisions the model's thresholds do not repeat | at most 2 (own row) | 0 (every corner) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
+| agree run, one-cycle integrator state error | at most 0.1 LSB (own row) | 0.0148 LSB (fast) | CI run, agree | model beside the transistors, extracted cdac1, comparator and OTA1; other blocks schematic |
 | model run with its block decks, CPU time | 2 CPU minutes | 2.71 CPU minutes at tt (1.74 at c9f61a2) | `make cpu` at 8e28686, idle machine | model and block runs, extracted cdac1, comparator and OTA1; other blocks schematic |
 | DC input at 0.25 FS, mean output | 0.24 to 0.26 FS (tt), 0.23 to 0.27 FS | 0.250 FS (tt), 0.252 FS (fast) | CI run, dc | extracted cdac1, comparator and OTA1; other blocks schematic |
 | power at 1.8 V, 27 C | at most 2.5 mW | 0.766 mW | CI run, dc | extracted cdac1, comparator and OTA1; other blocks schematic |
@@ -163,8 +163,8 @@ corner crossing outside CI. All stand in signoff/pending:
 
 | item | figure | reason |
 |---|---|---|
-| dc run CPU time | 14.9 CPU minutes at tt against 10 (`make cpu` at 8e28686, idle machine; 14.3 at c9f61a2) | larger time steps saved at most 3%; trtol 7 saved a third but let the DWA logic change d with its latch closed; Newton limits changed nothing; Gear integration took 40% more time points; device bypass took 4 to 14% off but would let the whole runs' comparators decide unlike the quantizer deck's; a longer d_cosim delay lost DWA outputs |
+| dc run CPU time | 14.9 CPU minutes at tt against 10 (`make cpu` at 8e28686, idle machine, before the hold marks, which added 3.9% to the startup run in an idle side-by-side run; 14.3 at c9f61a2) | larger time steps saved at most 3%; trtol 7 saved a third but let the DWA logic change d with its latch closed; Newton limits changed nothing; Gear integration took 40% more time points; device bypass took 4 to 14% off but would let the whole runs' comparators decide unlike the quantizer deck's; a longer d_cosim delay lost DWA outputs |
 | model run CPU time | 2.71 CPU minutes at tt against 2 (`make cpu` at 8e28686, idle machine; 1.74 at c9f61a2) | paired runs on the same machine gave 2.56 CPU minutes for the code before the bias change and 2.44 for 8e28686, so the machine's speed moved the figure; no cut was tried |
-| CI wall time | 30.1 minutes in the clean-clone CI run of 8e28686 against 30 (29.0 to 31.1 for the code of c9f61a2) | the comparator and dwa_path benches step finely only near the clock edges, the quantizer deck runs once a corner and sample, block decks run two at a time, the DWA flow runs on four threads beside the tests with the drawn blocks' configurations ahead of the robsig run, the startup run ends at 40 cycles, and the faults run their corners side by side; the whole-modulator runs, whose cycle counts and corners are the rows' own, took 9,206 of the 12,242 CPU seconds of the run of 8e28686 (design notes) |
-| CI CPU time | 204.0 CPU minutes against 180 (run of 8e28686) | as above |
+| CI wall time | 32.7 minutes in the clean-clone CI run of 58bc2d8 against 30 (30.1 for 8e28686, 29.0 to 31.1 for the code of c9f61a2) | the comparator and dwa_path benches step finely only near the clock edges, the quantizer deck runs once a corner and sample, block decks run two at a time, the DWA flow runs on four threads beside the tests with the drawn blocks' configurations ahead of the robsig run, the startup run ends at 40 cycles, and the faults run their corners side by side; the whole-modulator runs, whose cycle counts and corners are the rows' own, took 10,333 of the 12,985 CPU seconds of the run of 58bc2d8 (design notes) |
+| CI CPU time | 216.4 CPU minutes against 180 (run of 58bc2d8; 204.0 for 8e28686) | as above |
 | quantizer threshold error at ff, 1.98 V, 85 C, high R and C | 3.54 mV against 2 mV (`make crossings` at 5027136, schematic comparator, brackets of 1.97 mV) | not mended; the row holds at the other four crossings and in CI |

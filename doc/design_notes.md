@@ -99,6 +99,16 @@ Failures met on the way, with their cause and fix. Figures are from schematic ru
   rejected ones and 4.6% more analysis time (497 against 520 s, run by hand side by side). On
   the idle machine the 40-cycle startup run at tt took 257 s with the marks and 248 s without,
   side by side.
+- The clean-clone CI run of 58bc2d8 took 32.7 minutes and 216.4 CPU minutes against 30.1 and
+  204.0 for 8e28686 and ended with all four configurations SIGNOFF PASS. The dc runs took 1,502
+  to 1,548 s against 1,293 to 1,380, startup 439 to 512 s against 381 to 437 and the agree
+  transistor runs 1,396 to 1,464 s against about 1,305. agree_decisions gave 0 at every
+  corner, the in-loop row 0.0102 LSB at slow and 0.001 at tt, and from cycle 18 of the agree
+  run at tt v1 lay within -0.29 to 0.29 V and v2 within -0.37 to 0.38 V at the decisions, with
+  both common modes within 7 mV of VCM (agree runs of b445809 at tt by `signoff sim`, whose
+  transistor deck is that of 58bc2d8). The CI run of b445809 before it took 53.7 minutes
+  with every whole run about twice as long (startup 852 to 897 s, against 257 s for the same
+  deck on the idle machine afterwards), so that machine was slow during it.
 - The released plates take part of the input switches' channel charge, which grows with the
   plate voltage, so the thresholds shrink by a few percent: +/-421 mV for +/-437.5 mV with an
   0.84 um pfet, 100 fF sampling and 50 fF hold capacitors, 5.9 mV worst error at tt with the
