@@ -520,6 +520,9 @@ through each cell's extracted key.
   about 50 cycles. Applied to the records of the CI run of 8e28686 (dc and agree, 128
   decisions each), 0.25 mV thresholds at tt leave no decision disagreeing; 0.5 mV ones leave
   one dc decision at tt (0.006 mV on the wrong side) and one at slow (0.06 mV), none at fast.
+  The search as it now stands, run by hand at tt and slow on the records of the CI run of
+  b445809, leaves no agree decision disagreeing and one dc decision at tt 0.04 mV on the wrong
+  side.
 - The first cut carried the resolution to the control block through a voltage source, and
   applied the landing offset to every aim. In the CI run of b445809 the mismatch samples'
   searches then ended with brackets up to 27 mV wide and quantizer_spread rose from 21.2 to
